@@ -1,0 +1,75 @@
+vtia channel bench, wake-up and a train of windows
+.include $ROOT/benches/sequencer_io.inc
+.include $ROOT/cells/vtia_core.spice
+.include $ROOT/cells/vtia_channel.spice
+.param code=4
+
+xsequencer clk en win range pre rel rfs rdy rng vdd 0 vtia_seq_io
+xchannel iin out pre rel rfs range en trim0 trim1 trim2 vdd vddio 0 vtia_channel
+
+* supplies
+vdd vdd 0 {vdd}
+vio vddio 0 {vddio}
+
+* host
+vclk clk0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+rclk clk0 clk 50
+vwin win0 0 pulse(0 {vdd} 0.2n 50p 50p 9.95n 20n)
+rwin win0 win 50
+ven en0 0 pwl(0 0 10.5n 0 10.6n {vdd})
+ren en0 en 50
+vt0 trim00 0 {vdd*(code-2*floor(code/2))}
+rt0 trim00 trim0 1k
+vt1 trim10 0 {vdd*(floor(code/2)-2*floor(code/4))}
+rt1 trim10 trim1 1k
+vt2 trim20 0 {vdd*floor(code/4)}
+rt2 trim20 trim2 1k
+
+* loads
+cout out 0 0.3p
+crdy rdy 0 10f
+crng rng 0 10f
+
+* photodiode
+* dark to 190 ns, then the 10 uA base and windows opening every 20 ns from 200 ns;
+* levels 10, 1000, 200, 0 and 100 uA, on time, then 1 ns early, then 1 ns late
+cpd iin 0 0.5p
+rpd iin 0 100meg
+vsense nph iin 0
+iph 0 nph pwl(
++ 0 0 190n 0 190.5n 10u
++ 200n 10u 200.5n 10u 210n 10u 210.5n 10u
++ 220n 10u 220.5n 1m 230n 1m 230.5n 10u
++ 240n 10u 240.5n 200u 250n 200u 250.5n 10u
++ 260n 10u 260.5n 0 270n 0 270.5n 10u
++ 280n 10u 280.5n 100u 290n 100u 290.5n 10u
++ 299n 10u 299.5n 10u 309n 10u 309.5n 10u
++ 319n 10u 319.5n 1m 329n 1m 329.5n 10u
++ 339n 10u 339.5n 200u 349n 200u 349.5n 10u
++ 359n 10u 359.5n 0 369n 0 369.5n 10u
++ 379n 10u 379.5n 100u 389n 100u 389.5n 10u
++ 401n 10u 401.5n 10u 411n 10u 411.5n 10u
++ 421n 10u 421.5n 1m 431n 1m 431.5n 10u
++ 441n 10u 441.5n 200u 451n 200u 451.5n 10u
++ 461n 10u 461.5n 0 471n 0 471.5n 10u
++ 481n 10u 481.5n 100u 491n 100u 491.5n 10u)
+
+.control
+set num_threads=1
+option reltol=1e-4 method=gear
+save out en win clk pre rel rfs rdy rng range vsense#branch vdd#branch xchannel.vth xchannel.vpre
+tran 10p 520n
+
+* quiescent current and dark level after the wake-up
+meas tran idd_avg avg vdd#branch from=120n to=180n
+let idd_ma = -idd_avg*1e3
+meas tran out_dc_v avg v(out) from=160n to=180n
+print idd_ma out_dc_v
+
+linearize out en win pre rel rdy rng range vsense#branch xchannel.vth xchannel.vpre
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata channel.dat v(out) v(en) v(win) v(pre) v(rel) v(rdy) v(rng) v(range) i(vsense) v(xchannel.vth) v(xchannel.vpre)
+.endc
+.end

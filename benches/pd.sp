@@ -1,0 +1,54 @@
+vtia power-down bench, en low with the photodiode at its base
+.include $ROOT/benches/sequencer_io.inc
+.include $ROOT/cells/vtia_core.spice
+.include $ROOT/cells/vtia_channel.spice
+
+xsequencer clk en win range pre rel rfs rdy rng vdd 0 vtia_seq_io
+xchannel iin out pre rel rfs range en trim0 trim1 trim2 vdd vddio 0 vtia_channel
+
+* supplies
+vdd vdd 0 {vdd}
+vio vddio 0 {vddio}
+
+* host, enable held low
+vclk clk0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
+rclk clk0 clk 50
+vwin win0 0 pulse(0 {vdd} 0.2n 50p 50p 9.95n 20n)
+rwin win0 win 50
+ven en0 0 0
+ren en0 en 50
+vt2 trim20 0 {vdd}
+rt2 trim20 trim2 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+
+* loads and photodiode
+cout out 0 0.3p
+crdy rdy 0 10f
+crng rng 0 10f
+iph 0 iin dc 10u
+cpd iin 0 0.5p
+rpd iin 0 100meg
+
+.control
+set num_threads=1
+option reltol=1e-4 method=gear
+save out range vdd#branch vio#branch xchannel.xcore.xswitch.gate xchannel.xcore.enh
+tran 50p 300n
+meas tran gate_max max v(xchannel.xcore.xswitch.gate) from=200n to=300n
+meas tran range_max max v(range) from=200n to=300n
+meas tran enh_max max v(xchannel.xcore.enh) from=200n to=300n
+meas tran idd_avg avg vdd#branch from=250n to=300n
+meas tran iio_avg avg vio#branch from=250n to=300n
+let i_ua = (abs(idd_avg)+abs(iio_avg))*1e6
+let idd_ua = -idd_avg*1e6
+let iio_ua = -iio_avg*1e6
+print idd_ua iio_ua
+* the current counts only with the channel held off
+if (gate_max lt 0.3) & (range_max lt 0.3) & (enh_max lt 0.3)
+  print i_ua
+else
+  echo "channel not held off in power-down: range switch gate, latch or header enable is high"
+end
+.endc
+.end

@@ -1,0 +1,56 @@
+.subckt vtia_comparator out vth set en vdd vss
+
+* enable
+xpenb enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xnenb enb en vss vss sg13_lv_nmos w=0.4u l=0.13u
+
+* bias
+xpbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u      ; unit finger of the tail
+xrbias pbias rfoot vss rppd w=1u l=62u b=0               ; 16 kohm, 27 uA at typ
+xnbias rfoot en vss vss sg13_lv_nmos w=2u l=0.13u
+xpoff pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* input pair
+* mirrors match only finger for finger in this kit, so every mirror keeps the unit finger of its diode
+xptail src pbias vdd vdd sg13_lv_pmos w=18u l=0.5u ng=9  ; 9 units, 225 uA at typ
+xpin left out src src sg13_lv_pmos w=16u l=0.25u ng=4    ; 4 um2 for 1.6 mV sigma, 30 fF at out
+xpref right vth src src sg13_lv_pmos w=16u l=0.25u ng=4
+xpbleedl left pbias vdd vdd sg13_lv_pmos w=0.5u l=0.5u   ; keeps the idle side near threshold
+xpbleedr right pbias vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xnleft left left vss vss sg13_lv_nmos w=8u l=0.5u ng=4   ; low enough for the pair to stay saturated at cold
+xnright right right vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+
+* current-mirror output, gain 2
+xnup mirror left vss vss sg13_lv_nmos w=16u l=0.5u ng=8
+xpmd mirror mirror vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4
+xpup second mirror vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4
+xndown second right vss vss sg13_lv_nmos w=16u l=0.5u ng=8
+
+* power-down holds
+xpmoff mirror en vdd vdd sg13_lv_pmos w=0.5u l=0.13u     ; a floating mirror diode leaks 0.3 uA at ff, 85 C
+xnoff second enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* output, set low while en is low
+xptrip1 trip second vdd vdd sg13_lv_pmos w=1u l=0.13u
+xptrip2 trip en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xntrip1 trip second stack vss sg13_lv_nmos w=2u l=0.13u  ; low threshold, trips early on the rising edge
+xntrip2 stack en vss vss sg13_lv_nmos w=2u l=0.13u
+xpset set trip vdd vdd sg13_lv_pmos w=3u l=0.13u
+xnset set trip vss vss sg13_lv_nmos w=1u l=0.13u
+
+* hysteresis
+* the leg pulls vth down until the comparator trips and is then opened,
+* so the step is a fixed fraction of vth and tracks vpre (17 to 19 mv)
+xnhys sink trip vss vss sg13_lv_nmos w=2u l=0.13u        ; 1 kohm against 307 kohm
+xrhys vth sink vss rppd w=0.5u l=597u b=0                ; 307 kohm, same material as the divider
+
+xwsrc src vss cparasitic c=5f
+xwleft left vss cparasitic c=3f
+xwright right vss cparasitic c=3f
+xwmirror mirror vss cparasitic c=3f
+xwsecond second vss cparasitic c=3f
+xwtrip trip vss cparasitic c=3f
+xwset set vss cparasitic c=10f
+xwpbias pbias vss cparasitic c=5f
+xwsink sink vss cparasitic c=2f
+.ends vtia_comparator

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding
+below carries its failing case, its severity, the fix taken into the design, and the bench
+or run that covers it. A second set of cases, found later by reading the plan, is listed
+after the first. No limit of the specification was eased for any of them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The rsil spread over corners (0.788 to 1.346) is 4.65 dB against the 4 dB window, so
+       no fixed feedback resistance holds both ranges at slow and fast.
+     - high
+     - A 3-bit trim of rsil legs in both networks, switched by static sg13_hv NMOS on the
+       output side. Half of each network is tapped by the legs so that legs of a few times
+       the network resistance give steps of 4 to 5 %. R_L is sized from Z_L with the loop
+       gain.
+     - tia bench, rows zt_high and zt_low at all four corners. The code search is not built
+       yet and the bench holds the mid code, so slow and fast miss (see signoff/pending).
+   * - 2
+     - A self-biased inverter at ss, 1.08 V and 0 C runs in weak inversion and loses its gm.
+     - high
+     - The PMOS gate is AC-coupled through cap_cmim and biased from a diode mirror, the NMOS
+       is DC-coupled. The precharge shorts the bias resistor.
+     - tia bench at cold prints idd and the loop gain. The mirror reference is a resistor
+       against a PMOS diode, so the inverter current still moves from 1.2 mA at cold to
+       2.9 mA at fast. That is recorded in doc/failures.rst.
+   * - 3
+     - In power-down the photocurrent lifts in and out into the junctions, and an lv power
+       gate leaks most of the budget at ff and 85 C.
+     - high
+     - An lv clamp from in to vss with en low. The power gate is an sg13_hv NMOS driven to
+       vddio (moved to the vdd side, see case 4 of the second review).
+     - pd bench, powerdown row at fast and 85 C.
+   * - 4
+     - rel fell on the edge that opens the next window, so the reset-dominant latch was held
+       past the threshold crossing.
+     - high
+     - rel rises on the edge that closes a window and falls on the next falling edge.
+     - channel bench, pulses 1 ns early, on time and 1 ns late; rows settle and function.
+   * - 5
+     - The level shifter at vdd 1.08 V against vddio 3.6 V flips slowly, and a vddio-first
+       ramp can wake it with the hv gate high.
+     - high
+     - Current-limited hv PMOS pull-ups that turn themselves off once their node is high,
+       lv pull-downs under hv cascodes, and a vddio-coupled pull-down that holds the output
+       low while vdd is absent. The cold corner runs vddio at 3.6 V. Simulation showed that
+       the cascoded pull-downs alone do not cure the slow flip, because the cascode limits
+       the stack current. The current-limited pull-ups do.
+     - shifter bench (outside CI) at all corners and both ramp orders; startup bench;
+       channel bench at cold.
+   * - 6
+     - The 5 ns range-switch budget left out the overload of in and out and the hv gate's
+       charge kick.
+     - medium
+     - Budget split into comparator, latch, shifter, kick and recovery, linear settling and
+       margin.
+     - channel bench, settle row at slow and cold.
+   * - 7
+     - A 200 uA window at slow can reach a shallow threshold through the overshoot, and a
+       low-ohmic divider pulls vpre down.
+     - medium
+     - Threshold depth 0.33 to 0.40 V, comparator offset under 15 mV at 3 sigma, divider of
+       100 kohm or more, high-range phase margin of 60 degrees.
+     - channel bench (the 200 uA windows must stay in the high range); threshold and
+       threshold_mismatch rows; stability_high row.
+   * - 8
+     - d_cosim starts its outputs at 0 and fires no edge at time zero, and the default bridges
+       have 1 ns delays and wrong levels, so power-down cannot rely on the sequencer.
+     - medium
+     - en reaches every analog block directly. The sequencer clears every register to 0 and
+       decodes the outputs so that the all-zero state is the power-down state. Every bridge
+       has vdd levels, vdd/2 thresholds and 10 ps delays.
+     - pd bench checks the hv gate, the latch and the header enable before it reports the
+       current; startup row.
+   * - 9
+     - Separate long transients at four corners, mismatch on channel-level decks and faults on
+       long decks exceed the CI time.
+     - medium
+     - One channel deck per corner prints wake, settle, function and quiescent figures. The
+       threshold deck runs without the TIA and carries the mismatch samples. The planted
+       fault aims at the short tia deck.
+     - CI log of each landing.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 2 us train of 1 mA pulses shifts the mean of in, so the AC-coupled PMOS gate settles
+       low in the gaps and the dark output moves by about 30 mV, decaying over 1 us.
+     - high
+     - The sequencer drives rfs in the last half of every gap (5 ns). It closes a moderate
+       switch from the PMOS gate to its bias, about 3 ns into the coupling capacitor, so the
+       stored bias is restored each frame while the input is at rest.
+     - Not yet covered: the 2 us train is not in the channel bench (signoff/pending).
+   * - 2
+     - Waking while pulses arrive stores a wrong PMOS bias if the precharge releases during a
+       pulse.
+     - high
+     - The precharge releases on the falling edge after a window-closing edge, late in a gap.
+       rfs then repairs the residue every frame.
+     - Not yet covered: wake-up under the 1 mA train at both enable phases is not in the
+       channel bench (signoff/pending).
+   * - 3
+     - The window can be read as the cycle in which win is high or the cycle after it is
+       sampled, and the second reading delays rel by a cycle into the next pulse.
+     - medium
+     - The sequencer timing document numbers the edges and defines the window as the cycle in
+       which win is high. The sequencer, the benches and the datasheet follow it.
+     - doc/timing.rst; channel bench drives win exactly as drawn there.
+   * - 4
+     - With en low the inverter PMOS leaks from vdd through out, R_H and the clamp without
+       passing a footer.
+     - high
+     - The power gate is an sg13_hv NMOS header between vdd and the inverter PMOS, driven to
+       vddio, so neither inverter device sees a supply in power-down. The replica has its
+       gate pulled to vdd.
+     - pd bench, powerdown row at fast and 85 C.

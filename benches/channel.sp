@@ -1,34 +1,14 @@
 vtia channel bench, wake-up and a train of windows
-.include $ROOT/benches/sequencer_io.inc
-.include $ROOT/cells/vtia_core.spice
-.include $ROOT/cells/vtia_channel.spice
+.include $ROOT/benches/host.inc
 .param code=4
-
-xsequencer clk en win range pre rel rfs rdy rng vdd 0 vtia_seq_io
-xchannel iin out pre rel rfs range en trim0 trim1 trim2 vdd vddio 0 vtia_channel
 
 * supplies
 vdd vdd 0 {vdd}
 vio vddio 0 {vddio}
 
-* host
-vclk clk0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
-rclk clk0 clk 50
-vwin win0 0 pulse(0 {vdd} 0.2n 50p 50p 9.95n 20n)
-rwin win0 win 50
+* enable
 ven en0 0 pwl(0 0 10.5n 0 10.6n {vdd})
 ren en0 en 50
-vt0 trim00 0 {vdd*(code-2*floor(code/2))}
-rt0 trim00 trim0 1k
-vt1 trim10 0 {vdd*(floor(code/2)-2*floor(code/4))}
-rt1 trim10 trim1 1k
-vt2 trim20 0 {vdd*floor(code/4)}
-rt2 trim20 trim2 1k
-
-* loads
-cout out 0 0.3p
-crdy rdy 0 10f
-crng rng 0 10f
 
 * photodiode
 * dark to 190 ns, then the 10 uA base and windows opening every 20 ns from 200 ns;

@@ -1,31 +1,16 @@
 vtia power-down bench, en low with the photodiode at its base
-.include $ROOT/benches/sequencer_io.inc
-.include $ROOT/cells/vtia_core.spice
-.include $ROOT/cells/vtia_channel.spice
-
-xsequencer clk en win range pre rel rfs rdy rng vdd 0 vtia_seq_io
-xchannel iin out pre rel rfs range en trim0 trim1 trim2 vdd vddio 0 vtia_channel
+.include $ROOT/benches/host.inc
+.param code=4
 
 * supplies
 vdd vdd 0 {vdd}
 vio vddio 0 {vddio}
 
-* host, enable held low
-vclk clk0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
-rclk clk0 clk 50
-vwin win0 0 pulse(0 {vdd} 0.2n 50p 50p 9.95n 20n)
-rwin win0 win 50
+* enable held low
 ven en0 0 0
 ren en0 en 50
-vt2 trim20 0 {vdd}
-rt2 trim20 trim2 1k
-rt1 trim1 0 1k
-rt0 trim0 0 1k
 
-* loads and photodiode
-cout out 0 0.3p
-crdy rdy 0 10f
-crng rng 0 10f
+* photodiode
 iph 0 iin dc 10u
 cpd iin 0 0.5p
 rpd iin 0 100meg

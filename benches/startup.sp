@@ -1,34 +1,16 @@
 vtia start-up bench, supplies ramped in either order with en low, then en high
-.include $ROOT/benches/sequencer_io.inc
-.include $ROOT/cells/vtia_core.spice
-.include $ROOT/cells/vtia_channel.spice
+.include $ROOT/benches/host.inc
 .param iofirst=0 code=4
-
-xsequencer clk en win range pre rel rfs rdy rng vdd 0 vtia_seq_io
-xchannel iin out pre rel rfs range en trim0 trim1 trim2 vdd vddio 0 vtia_channel
 
 * supplies, 100 ns ramps one after the other
 vdd vdd 0 pwl(0 0 {(iofirst*100n)+1n} 0 {(iofirst*100n)+101n} {vdd})
 vio vddio 0 pwl(0 0 {((1-iofirst)*100n)+1n} 0 {((1-iofirst)*100n)+101n} {vddio})
 
-* host
-vclk clk0 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
-rclk clk0 clk 50
-vwin win0 0 pulse(0 {vdd} 0.2n 50p 50p 9.95n 20n)
-rwin win0 win 50
+* enable
 ven en0 0 pwl(0 0 250.5n 0 250.6n {vdd})
 ren en0 en 50
-vt0 trim00 0 {vdd*(code-2*floor(code/2))}
-rt0 trim00 trim0 1k
-vt1 trim10 0 {vdd*(floor(code/2)-2*floor(code/4))}
-rt1 trim10 trim1 1k
-vt2 trim20 0 {vdd*floor(code/4)}
-rt2 trim20 trim2 1k
 
-* loads and photodiode
-cout out 0 0.3p
-crdy rdy 0 10f
-crng rng 0 10f
+* photodiode
 iph 0 iin dc 10u
 cpd iin 0 0.5p
 rpd iin 0 100meg

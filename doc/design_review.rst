@@ -112,15 +112,20 @@ Second review
      - The sequencer drives rfs in the last half of every gap (5 ns). It closes a moderate
        switch from the PMOS gate to its bias, about 3 ns into the coupling capacitor, so the
        stored bias is restored each frame while the input is at rest.
-     - Not yet covered: the 2 us train is not in the channel bench (signoff/pending).
+     - Row bright_train of the train bench: the output at the window sampling instant after
+       the train moves by 0.18 to 1.28 mV over the four corners against a 4 mV limit. The
+       case held for the plan. The same bench at typ with the refresh switches removed
+       moved by 12.6 mV.
    * - 2
      - Waking while pulses arrive stores a wrong PMOS bias if the precharge releases during a
        pulse.
      - high
      - The precharge releases on the falling edge after a window-closing edge, late in a gap.
        rfs then repairs the residue every frame.
-     - Not yet covered: wake-up under the 1 mA train at both enable phases is not in the
-       channel bench (signoff/pending).
+     - Row wake_train of the wake_train bench: 100 ns after enable, with en at two frame
+       phases, the gap level is within 0.002 to 1.25 mV of its settled level over the four
+       corners against a 4 mV limit. No run was made with the earlier release timing, so
+       whether the case held for the plan was not shown by simulation.
    * - 3
      - The window can be read as the cycle in which win is high or the cycle after it is
        sampled, and the second reading delays rel by a cycle into the next pulse.
@@ -135,4 +140,6 @@ Second review
      - The power gate is an sg13_hv NMOS header between vdd and the inverter PMOS, driven to
        vddio, so neither inverter device sees a supply in power-down. The replica has its
        gate pulled to vdd.
-     - pd bench, powerdown row at fast and 85 C.
+     - pd bench, powerdown row at fast and 85 C: 0.46 uA from both rails. A device run at
+       ff and 85 C gave 0.20 uA for a 60 um lv PMOS at zero gate drive, half of the TIA's
+       budget, so the case held in kind though below the feared size.

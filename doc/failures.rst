@@ -41,6 +41,17 @@ With keepers of 0.3/2 um the trim gate tg rose to 1.07 V during a vdd-first supp
 and 85 C, because the shifter state was not held while vddio was still low. The keepers were
 raised to 0.5/1 um, which cost 0.01 ns of rise at slow.
 
+Bias drift under a bright train
+-------------------------------
+
+With the PMOS gate held only by its 0.5 Mohm bias resistor, 2 us of 1 mA windows left the
+output 12.6 mV away from its dark level at the next window's sampling instant (train bench at
+typ with the refresh switches removed), more than the 10 uA signal it must read. The mean of
+the input during the train charges the coupling capacitor away from its bias. The sequencer now
+drives rfs for the last 5 ns of every gap and a 1/2 um switch pair restores the gate to its
+bias, which brought the shift to 0.52 mV at typ and at most 1.28 mV over the corners (signoff
+run, whole).
+
 Comparator offset over the budget
 ---------------------------------
 

@@ -39,7 +39,8 @@ input is at rest. ``rng`` shows the captured range from E2 until the next
 window has been read, two edges later.
 
 In the diagram one character is 0.5 ns. The three photodiode rows mark the
-arrival of a pulse 1 ns early, on time and 1 ns late, each drawn 2 ns long.
+arrival of a pulse 1 ns early, on time and 1 ns late. The channel benches hold each pulse
+for 10 ns, and the rows are drawn 2 ns long to keep the diagram readable.
 The ``range`` and ``rng`` rows show a window read in the low range after a
 window read in the high range.
 

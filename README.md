@@ -31,8 +31,9 @@ The core runs from 1.08 to 1.32 V, the switch drivers from 3.0 to 3.6 V, over 0 
 
 Every figure below comes from `signoff run signoff/vtia.toml`, run whole on the schematic
 netlists of this tree (no block is drawn yet), with the trim held at code 4. The bench that
-prints each figure is named in the first column. Limits are the specification's. Rows marked
-open stand in signoff/pending with their reason.
+prints each figure is named in the first column. Limits are the specification's, except the
+last two rows, which are the project's own rows for cases of the second design review. Rows
+marked open stand in signoff/pending with their reason.
 
 | Figure (bench) | Limit | typ | slow | cold | fast | Status |
 |---|---|---|---|---|---|---|
@@ -52,6 +53,8 @@ open stand in signoff/pending with their reason.
 | threshold depth over 10 mismatch samples, V (threshold) | at most 0.45 | 0.352 to 0.383 | | | | met |
 | power-down current, both rails, uA (pd, fast at 85 C) | at most 2 | | | | 0.46 | met |
 | start-up in both supply orders (startup) | 1 | 1 | 1 | 1 | 1 | met |
+| output shift after 2 us of 1 mA windows, mV (train) | at most 4 | 0.52 | 1.28 | 0.79 | 0.18 | met |
+| gap-level error 100 ns after waking under 1 mA windows, mV (wake_train) | at most 4 | 0.18 | 1.25 | 1.01 | 0.00 | met |
 
 Stretch goals: the bandwidth exceeds 300 MHz at every corner. The noise at typ is 68.2 nA
 against the 65 nA stretch goal, which is missed. The noise figure is an estimate from
@@ -103,7 +106,7 @@ subcircuit in cells/, one block a file.
 |---|---|
 | cells/ | vtia_tia, vtia_switch, vtia_comparator, vtia_divider, vtia_latch, vtia_wakeup, and vtia_core and vtia_channel, which only instance them |
 | rtl/ | the sequencer and its co-simulation top |
-| benches/ | tia, channel, threshold, pd and startup decks, the d_cosim interface, the channel record check, the shifter and sequencer decks used while designing |
+| benches/ | tia, channel, threshold, pd, startup, train and wake_train decks, the shared host netlist, the d_cosim interface, the channel record check, the shifter and sequencer decks used while designing |
 | signoff/ | the configuration, the locked limits and the open items |
 | tests/ | tests of the record check, planted faults |
 | doc/ | design review, design failures, sequencer timing |

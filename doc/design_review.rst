@@ -93,6 +93,12 @@ First review
        fault aims at the short tia deck.
      - CI log of each landing.
 
+One finding of the first review was rejected. It held that a configuration of kind models
+cannot judge the drawn core's DRC, LVS and extraction. The plan gives the drawn core a
+configuration of kind analog of its own, and the layout key of the models configuration puts
+the extracted netlist under every row, so no change was needed. Neither is built yet
+(core_layout in signoff/pending).
+
 Second review
 -------------
 
@@ -122,8 +128,8 @@ Second review
      - high
      - The precharge releases on the falling edge after a window-closing edge, late in a gap.
        rfs then repairs the residue every frame.
-     - Row wake_train of the wake_train bench: 100 ns after enable, with en at two frame
-       phases, the gap level is within 0.002 to 1.25 mV of its settled level over the four
+     - Row wake_train of the wake_train bench: at the gap sample nearest 100 ns after enable
+       (97.5 and 107.5 ns for the two frame phases of en), the gap level is within 0.002 to 1.25 mV of its settled level over the four
        corners against a 4 mV limit. No run was made with the earlier release timing, so
        whether the case held for the plan was not shown by simulation.
    * - 3

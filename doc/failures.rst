@@ -72,6 +72,15 @@ bandwidth, noise and settling rows still hold at every corner, and the quiescent
 at typ only. Open: a reference that holds the inverter current near 2 mA at every corner, as
 the plan asks, comes with the corner work.
 
+Noise stretch goal at typ
+-------------------------
+
+The high-range input noise at typ is 68.2 nA against the 65 nA stretch goal (tia bench, signoff
+run, whole), above the 57 nA that the plan expected. Besides the 50 nA of R_H, the trim legs
+on the network midpoint, the 0.5 Mohm PMOS bias resistor and the inverter noise on an input
+node near 1 pF add more than the plan's estimate. The binding 90 nA row holds at every corner
+(79.1 nA at fast). No attempt to close the stretch goal was made yet.
+
 Transimpedance at slow and fast with the mid code
 -------------------------------------------------
 

@@ -21,7 +21,7 @@ option reltol=1e-4 method=gear
 save out range rdy xchannel.vpre xchannel.vbp xchannel.xcore.enh xchannel.xcore.xswitch.gate vdd vddio
 let ok = 1
 let order = 0
-while order < 2
+while order lt 2
   if order = 1
     alterparam iofirst=1
     reset

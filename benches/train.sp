@@ -20,7 +20,7 @@ itrain 0 iin pulse(0 990u 200n 0.5n 0.5n 9.5n 20n 100)
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-save out vdd#branch
+save out
 tran 10p 2310n
 
 * output at the sampling instant of each window, before and after the train

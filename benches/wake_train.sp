@@ -20,23 +20,20 @@ itrain 0 iin pulse(0 990u 0 0.5n 0.5n 9.5n 20n)
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-save out rdy
+save out
 let worst = 0
 let phase = 0
-while phase < 2
+while phase lt 2
   if phase = 1
     alterparam ten=20.5n
     reset
   end
   tran 10p 500n
-  * gap level late in the gap, 100 ns after enable and at the end
+  * gap level late in the gap, near 100 ns after enable and at the end
   meas tran late find v(out) at=498n
   meas tran early find v(out) at=118n
-  meas tran early2 find v(out) at=138n
-  meas tran rdyat find v(rdy) at=110n
   let miss = abs(early-late)
-  let miss2 = abs(early2-late)
-  print phase miss miss2 rdyat
+  print phase miss
   if miss gt worst
     let worst = miss
   end

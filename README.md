@@ -54,7 +54,7 @@ marked open stand in signoff/pending with their reason.
 | power-down current, both rails, uA (pd, fast at 85 C) | at most 2 | | | | 0.46 | met |
 | start-up in both supply orders (startup) | 1 | 1 | 1 | 1 | 1 | met |
 | output shift after 2 us of 1 mA windows, mV (train) | at most 4 | 0.52 | 1.28 | 0.79 | 0.18 | met |
-| gap-level error 100 ns after waking under 1 mA windows, mV (wake_train) | at most 4 | 0.18 | 1.25 | 1.01 | 0.00 | met |
+| gap-level error about 100 ns after waking under 1 mA windows, mV (wake_train) | at most 4 | 0.18 | 1.25 | 1.01 | 0.00 | met |
 
 Stretch goals: the bandwidth exceeds 300 MHz at every corner. The noise at typ is 68.2 nA
 against the 65 nA stretch goal, which is missed. The noise figure is an estimate from

@@ -1,32 +1,40 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/vtia.toml
+CORE_CONFIG := signoff/core.toml
 VENV := build/venv
 
-.PHONY: all cosim channel tia test pytest signoff clean
+.PHONY: all cosim channel tia test pytest rules signoff clean
 
-all: cosim
+all: cosim layout
 
 include mk/cosim.mk
+include mk/layout.mk
+include mk/design.mk
 
 # main job: the whole channel at the typical corner
-channel: cosim
+channel: cosim layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner typ
 
-tia:
+tia: layout
 	$(SIGNOFF) sim $(CONFIG) tia --corner typ
 
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet pytest
+	$(VENV)/bin/pip install --quiet pytest klayout
 
 pytest: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: cosim
+# the project's own measure of LU.b and the wide-metal spacing rules on the drawn core
+rules: layout $(VENV)/bin/pytest
+	$(VENV)/bin/python layout/rules.py build/gds/vtia_core.gds vtia_core
+
+signoff: cosim layout
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
-# the test command: own tests, then the whole sign-off, then the open items
-test: pytest signoff
+# the test command: own tests, the own rule checks, then every configuration, then the open items
+test: pytest rules signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -1,6 +1,5 @@
 vtia channel bench, wake-up and a train of windows
 .include $ROOT/benches/host.inc
-.param code=4
 
 * supplies
 vdd vdd 0 {vdd}
@@ -38,7 +37,7 @@ iph 0 nph pwl(
 set num_threads=1
 option reltol=1e-4 method=gear
 save out en win clk pre rel rfs rdy rng range vsense#branch vdd#branch xchannel.vth xchannel.vpre
-tran 10p 520n
+tran 10p 520n 0 200p
 
 * quiescent current and dark level after the wake-up
 meas tran idd_avg avg vdd#branch from=120n to=180n

@@ -1,4 +1,4 @@
-"""Reads the channel bench record and prints ok, wake_ns and settle_ns."""
+"""Reads the channel bench record and prints ok, wake_ns, settle_ns and kick_pct."""
 
 import os
 import sys
@@ -23,6 +23,11 @@ WAKE_TOLERANCE_V = 4e-3
 SETTLE_BAND = 0.02
 LOW_RANGE_CURRENT_A = 500e-6
 LIGHT_CURRENT_A = 1e-6
+
+# the return to the high range is judged where a pulse 1 ns early would start to rise in
+# the next window, against the same point before the window, in parts of a 200 uA step
+BEFORE_PULSE_S = 1.3e-9
+STEP_CURRENT_A = (150e-6, 300e-6)
 
 
 class RecordError(Exception):
@@ -125,8 +130,10 @@ def evaluate(record):
     opens = [t for t in crossings(times, record["win"], logic, +1) if t > t_light]
     closes = [t for t in crossings(times, record["win"], logic, -1) if t > t_light]
     settles = []
+    residues = []
+    steps = []
     windows = 0
-    for t_open in opens:
+    for index, t_open in enumerate(opens):
         later = [t for t in closes if t > t_open]
         if not later:
             break
@@ -145,6 +152,15 @@ def evaluate(record):
         latched = any(record["range"][k] > logic for k in inside)
         if latched != bool(expected):
             failures.append(f"{name}: range latch is {int(latched)}")
+
+        before = value_at(times, record["out"], t_open - BEFORE_PULSE_S)
+        if STEP_CURRENT_A[0] < level < STEP_CURRENT_A[1]:
+            falling = [t for t in crossings(times, record["iph"], level / 2, -1) if t > t_open]
+            t_end = min([t_close] + falling[:1])
+            steps.append(abs(before - value_at(times, record["out"], t_end - 0.3e-9)))
+        if expected and index + 1 < len(opens):
+            early = opens[index + 1] - BEFORE_PULSE_S
+            residues.append(abs(value_at(times, record["out"], early) - before))
 
         if expected:
             base = value_at(times, record["iph"], t_open - 3e-9)
@@ -176,10 +192,15 @@ def evaluate(record):
         raise RecordError("no complete window after the light comes on")
     if not settles:
         failures.append("no window switched the range")
+    if residues and not steps:
+        raise RecordError("no 200 uA window to scale the range-return kick")
+    if steps and min(steps) <= 0:
+        raise RecordError("the 200 uA window makes no step")
     return {
         "ok": 0 if failures else 1,
         "wake_ns": wake_ns,
         "settle_ns": max(settles) if settles else None,
+        "kick_pct": 100 * max(residues) / min(steps) if residues else None,
         "windows": windows,
         "failures": failures,
     }
@@ -199,6 +220,8 @@ def main(argv):
     print(f"wake_ns = {result['wake_ns']:.3f}")
     if result["settle_ns"] is not None:
         print(f"settle_ns = {result['settle_ns']:.3f}")
+    if result["kick_pct"] is not None:
+        print(f"kick_pct = {result['kick_pct']:.3f}")
     return 0
 
 

@@ -1,7 +1,6 @@
 * channel with its sequencer, driven by the host
 
 .include $ROOT/benches/sequencer_io.inc
-.include $ROOT/cells/vtia_core.spice
 .include $ROOT/cells/vtia_channel.spice
 
 xsequencer clk en win range pre rel rfs rdy rng vdd 0 vtia_seq_io

@@ -18,11 +18,11 @@ rpd iin 0 100meg
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-save out range vdd#branch vio#branch xchannel.xcore.xswitch.gate xchannel.xcore.enh
-tran 50p 300n
-meas tran gate_max max v(xchannel.xcore.xswitch.gate) from=200n to=300n
+save out range vdd#branch vio#branch xchannel.gate xchannel.enh
+tran 50p 300n 0 200p
+meas tran gate_max max v(xchannel.gate) from=200n to=300n
 meas tran range_max max v(range) from=200n to=300n
-meas tran enh_max max v(xchannel.xcore.enh) from=200n to=300n
+meas tran enh_max max v(xchannel.enh) from=200n to=300n
 meas tran idd_avg avg vdd#branch from=250n to=300n
 meas tran iio_avg avg vio#branch from=250n to=300n
 let i_ua = (abs(idd_avg)+abs(iio_avg))*1e6

@@ -1,4 +1,5 @@
 vtia_switch level shifter, range switch and wake-up
+.include $ROOT/cells/vtia_switch.spice
 
 * supplies, vddio first on the main instance
 vdd vdd 0 pwl(0 0 100n 0 200n {vdd})
@@ -17,7 +18,11 @@ xbt1 trim1 0 vdrive 0 sg13g2_buf_2
 xbt2 trim2 ptrim vdrive 0 sg13g2_buf_2
 
 * block under test
-xdut x outpin range en trim0 trim1 trim2 enh tg0 tg1 tg2 vdd vddio 0 vtia_switch
+xdut x outpin range gate en vdd vddio 0 vtia_switch
+xshiften en enh vdd vddio 0 vtia_shifter
+xshift0 trim0 tg0 vdd vddio 0 vtia_shifter
+xshift1 trim1 tg1 vdd vddio 0 vtia_shifter
+xshift2 trim2 tg2 vdd vddio 0 vtia_shifter
 cenh enh 0 2p
 ctg0 tg0 0 30f
 ctg1 tg1 0 30f
@@ -36,7 +41,11 @@ iforce 0 x pwl(0 0 330n 0 331n 200u 340n 200u 341n 0)
 * second instance, vdd first, all inputs low
 vdd2 vdd2 0 pwl(0 0 100n {vdd})
 vio2 vddio2 0 pwl(0 0 100n 0 200n {vddio})
-xrev x2 out2 0 0 0 0 0 enh2 tg20 tg21 tg22 vdd2 vddio2 0 vtia_switch
+xrev x2 out2 0 gate2 0 vdd2 vddio2 0 vtia_switch
+xrevshiften 0 enh2 vdd2 vddio2 0 vtia_shifter
+xrevshift0 0 tg20 vdd2 vddio2 0 vtia_shifter
+xrevshift1 0 tg21 vdd2 vddio2 0 vtia_shifter
+xrevshift2 0 tg22 vdd2 vddio2 0 vtia_shifter
 cenh2 enh2 0 2p
 ctg20 tg20 0 30f
 ctg21 tg21 0 30f
@@ -48,8 +57,8 @@ rout2 out2 0 20
 
 .control
 set num_threads=1
-save v(range) v(en) v(xdut.gate) v(xdut.xsr.ma) v(xdut.xsr.mb) v(enh) v(tg0) v(tg1) v(tg2) v(x) v(out) i(vmeter) i(vdd) i(vio) v(vdd) v(vddio)
-+ v(xrev.gate) v(in) v(enh2) v(tg20) v(tg21) v(tg22)
+save v(range) v(en) v(gate) v(xdut.xsr.ma) v(xdut.xsr.mb) v(enh) v(tg0) v(tg1) v(tg2) v(x) v(out) i(vmeter) i(vdd) i(vio) v(vdd) v(vddio)
++ v(gate2) v(in) v(enh2) v(tg20) v(tg21) v(tg22)
 tran 20p 390n 0 50p uic
 
 let vdd_level = v(vdd)[length(v(vdd))-1]
@@ -61,9 +70,9 @@ let ok = 1
 
 * gate edges
 meas tran t_range_rise when v(range)=$&half rise=1 td=290n
-meas tran t_gate_rise when v(xdut.gate)=$&high90 rise=1 td=290n
+meas tran t_gate_rise when v(gate)=$&high90 rise=1 td=290n
 meas tran t_range_fall when v(range)=$&half fall=1 td=340n
-meas tran t_gate_fall when v(xdut.gate)=$&low10 fall=1 td=340n
+meas tran t_gate_fall when v(gate)=$&low10 fall=1 td=340n
 if (t_range_rise < 299n) or (t_gate_rise < t_range_rise) or (t_range_fall < 349n) or (t_gate_fall < t_range_fall)
   let ok = 0
 end
@@ -89,7 +98,7 @@ let iq_ua = iq*1e6
 let iq_pd_ua = iq_pd*1e6
 
 * wake-up in the low state
-meas tran w_gate max v(xdut.gate) from=0 to=249n
+meas tran w_gate max v(gate) from=0 to=249n
 meas tran w_enh max v(enh) from=0 to=249n
 meas tran w_tg0 max v(tg0) from=0 to=249n
 meas tran w_tg1 max v(tg1) from=0 to=249n
@@ -99,7 +108,7 @@ let wake_low = 0
 if w_max < 0.3
   let wake_low = 1
 end
-meas tran r_gate max v(xrev.gate) from=0 to=389n
+meas tran r_gate max v(gate2) from=0 to=389n
 meas tran r_enh max v(enh2) from=0 to=389n
 meas tran r_tg0 max v(tg20) from=0 to=389n
 meas tran r_tg1 max v(tg21) from=0 to=389n
@@ -111,7 +120,7 @@ if r_max < 0.3
 end
 
 * gated off by en, lv stack below vdd
-meas tran g_pd max v(xdut.gate) from=205n to=249n
+meas tran g_pd max v(gate) from=205n to=249n
 if g_pd > low10
   let ok = 0
 end

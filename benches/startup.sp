@@ -18,7 +18,7 @@ rpd iin 0 100meg
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-save out range rdy xchannel.vpre xchannel.vbp xchannel.xcore.enh xchannel.xcore.xswitch.gate vdd vddio
+save out range rdy xchannel.vpre xchannel.vbp xchannel.enh xchannel.gate vdd vddio
 let ok = 1
 let order = 0
 while order lt 2
@@ -26,10 +26,10 @@ while order lt 2
     alterparam iofirst=1
     reset
   end
-  tran 50p 420n
+  tran 50p 420n 0 200p
 
   * before en: hv gate and latch low through the ramps
-  meas tran gate_pd max v(xchannel.xcore.xswitch.gate) from=0 to=250n
+  meas tran gate_pd max v(xchannel.gate) from=0 to=250n
   meas tran range_pd max v(range) from=0 to=250n
   * after the wake-up: bias, replica, header enable, high range, rdy
   meas tran vdd_end find v(vdd) at=410n
@@ -37,8 +37,8 @@ while order lt 2
   meas tran vbp_end find v(xchannel.vbp) at=410n
   meas tran vpre_end find v(xchannel.vpre) at=410n
   meas tran out_end find v(out) at=410n
-  meas tran enh_end find v(xchannel.xcore.enh) at=410n
-  meas tran gate_end find v(xchannel.xcore.xswitch.gate) at=410n
+  meas tran enh_end find v(xchannel.enh) at=410n
+  meas tran gate_end find v(xchannel.gate) at=410n
   meas tran range_end find v(range) at=410n
   meas tran rdy_end find v(rdy) at=410n
   let vsg = vdd_end - vbp_end

@@ -1,8 +1,7 @@
-threshold chain: wake-up, divider, comparator and range latch
+threshold chain: wake-up, divider, the core's comparator and range latch
 
 .include $ROOT/cells/vtia_wakeup.spice
 .include $ROOT/cells/vtia_divider.spice
-.include $ROOT/cells/vtia_comparator.spice
 .include $ROOT/cells/vtia_latch.spice
 
 .option reltol=1e-4 method=gear
@@ -11,7 +10,7 @@ threshold chain: wake-up, divider, comparator and range latch
 .param t1=20n d1=0.6 t2=220n d2=0.1 t3=240n d3=0.1 t4=260n d4=0.15 t5=410n d5=0.3 t6=420n d6=0.6
 .param r1=20n r2=230n r3=235n
 
-* supplies, comparator and divider on their own sources for the current
+* supplies, core and divider on their own sources for the current
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 vssd vssd 0 0
@@ -33,7 +32,9 @@ cpg pg 0 20f
 cvbp vbp 0 20f
 
 xdiv vpre vth en vssd vtia_divider
-xcmp out vth set en vddc 0 vtia_comparator
+* core with its header off and its input at vss, so only the bench drives out
+vio vddio 0 {vddio}
+xcore 0 0 out corepg vbp vth set range gate en 0 0 0 0 vddc vddio 0 vtia_core
 xlatch set rel en range vdd 0 vtia_latch
 crange range 0 10f
 

@@ -1,44 +1,8 @@
 vtia tia small-signal bench
-.include $ROOT/cells/vtia_core.spice
-.param rsel=0 code=4
-
-xcore in ig out pg vbp vth set range en trim0 trim1 trim2 vdd vddio 0 vtia_core
-xwake in out pg vbp vpre pre rfs en vdd 0 vtia_wakeup
-xdivider vpre vth en 0 vtia_divider
-
-* supplies
-vdd vdd 0 {vdd}
-vio vddio 0 {vddio}
-
-* controls
-ven en0 0 {vdd}
-ren en0 en 1k
-vpre pre0 0 0
-rpre pre0 pre 1k
-vrfs rfs0 0 0
-rrfs rfs0 rfs 1k
-vrng range0 0 {rsel*vdd}
-rrng range0 range 1k
-vt0 trim00 0 {vdd*(code-2*floor(code/2))}
-rt0 trim00 trim0 1k
-vt1 trim10 0 {vdd*(floor(code/2)-2*floor(code/4))}
-rt1 trim10 trim1 1k
-vt2 trim20 0 {vdd*floor(code/4)}
-rt2 trim20 trim2 1k
-
-* photodiode and load
-iph 0 in dc 10u ac 1
-cpd in 0 0.5p
-rpd in 0 100meg
-cload out 0 0.3p
-
-* loop probe
-vprobe ig in dc 0 ac 0
-iprobe 0 in dc 0 ac 0
+.include $ROOT/benches/tia_core.inc
+.include $ROOT/benches/trim_search.inc
 
 .control
-set num_threads=1
-option reltol=1e-4
 op
 print v(in) v(out) v(pg) v(vbp) v(vpre)
 let idd = -i(vdd)*1e3

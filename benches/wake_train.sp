@@ -1,6 +1,6 @@
 vtia wake-up under a train of 1 mA windows, enable at two frame phases
 .include $ROOT/benches/host.inc
-.param code=4 ten=10.5n
+.param ten=10.5n
 
 * supplies
 vdd vdd 0 {vdd}
@@ -28,7 +28,7 @@ while phase lt 2
     alterparam ten=20.5n
     reset
   end
-  tran 10p 500n
+  tran 10p 500n 0 200p
   * gap level late in the gap, near 100 ns after enable and at the end
   meas tran late find v(out) at=498n
   meas tran early find v(out) at=118n

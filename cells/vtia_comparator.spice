@@ -12,19 +12,19 @@ xpoff pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * input pair
 * mirrors match only finger for finger in this kit, so every mirror keeps the unit finger of its diode
-xptail src pbias vdd vdd sg13_lv_pmos w=18u l=0.5u ng=9  ; 9 units, 225 uA at typ
-xpin left out src src sg13_lv_pmos w=16u l=0.25u ng=4    ; 4 um2 for 1.6 mV sigma, 30 fF at out
-xpref right vth src src sg13_lv_pmos w=16u l=0.25u ng=4
+xptail src pbias vdd vdd sg13_lv_pmos w=26u l=0.5u ng=13 ; 13 units, 320 uA at typ
+xpin left out src src sg13_lv_pmos w=24u l=0.35u ng=4    ; 8.4 um2, and long enough that dl mismatch fades
+xpref right vth src src sg13_lv_pmos w=24u l=0.35u ng=4
 xpbleedl left pbias vdd vdd sg13_lv_pmos w=0.5u l=0.5u   ; keeps the idle side near threshold
 xpbleedr right pbias vdd vdd sg13_lv_pmos w=0.5u l=0.5u
-xnleft left left vss vss sg13_lv_nmos w=8u l=0.5u ng=4   ; low enough for the pair to stay saturated at cold
-xnright right right vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+xnleft left left vss vss sg13_lv_nmos w=12u l=0.5u ng=4  ; low enough for the pair to stay saturated at cold
+xnright right right vss vss sg13_lv_nmos w=12u l=0.5u ng=4
 
 * current-mirror output, gain 2
-xnup mirror left vss vss sg13_lv_nmos w=16u l=0.5u ng=8
-xpmd mirror mirror vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4
-xpup second mirror vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4
-xndown second right vss vss sg13_lv_nmos w=16u l=0.5u ng=8
+xnup mirror left vss vss sg13_lv_nmos w=24u l=0.5u ng=8
+xpmd mirror mirror vdd vdd sg13_lv_pmos w=32u l=0.35u ng=4 ; the mirrors' mismatch reaches the input at unit gain
+xpup second mirror vdd vdd sg13_lv_pmos w=32u l=0.35u ng=4
+xndown second right vss vss sg13_lv_nmos w=24u l=0.5u ng=8
 
 * power-down holds
 xpmoff mirror en vdd vdd sg13_lv_pmos w=0.5u l=0.13u     ; a floating mirror diode leaks 0.3 uA at ff, 85 C
@@ -42,15 +42,10 @@ xnset set trip vss vss sg13_lv_nmos w=1u l=0.13u
 * the leg pulls vth down until the comparator trips and is then opened,
 * so the step is a fixed fraction of vth and tracks vpre (17 to 19 mv)
 xnhys sink trip vss vss sg13_lv_nmos w=2u l=0.13u        ; 1 kohm against 307 kohm
-xrhys vth sink vss rppd w=0.5u l=597u b=0                ; 307 kohm, same material as the divider
-
-xwsrc src vss cparasitic c=5f
-xwleft left vss cparasitic c=3f
-xwright right vss cparasitic c=3f
-xwmirror mirror vss cparasitic c=3f
-xwsecond second vss cparasitic c=3f
-xwtrip trip vss cparasitic c=3f
-xwset set vss cparasitic c=10f
-xwpbias pbias vss cparasitic c=5f
-xwsink sink vss cparasitic c=2f
+xrhys1 vth hys1 vss rppd w=0.5u l=99.5u b=0            ; 307 kohm in six strips, same material as the divider
+xrhys2 hys1 hys2 vss rppd w=0.5u l=99.5u b=0
+xrhys3 hys2 hys3 vss rppd w=0.5u l=99.5u b=0
+xrhys4 hys3 hys4 vss rppd w=0.5u l=99.5u b=0
+xrhys5 hys4 hys5 vss rppd w=0.5u l=99.5u b=0
+xrhys6 hys5 sink vss rppd w=0.5u l=99.5u b=0
 .ends vtia_comparator

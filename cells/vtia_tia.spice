@@ -18,37 +18,72 @@ xcc pg ig cap_cmim w=26u l=26u                          ; 1 pF, 7 times the pmos
 xrb pg vbp vss rhigh w=0.5u l=154u b=0                   ; 0.5 Mohm, corner 0.3 MHz with xcc
 
 * high range
-* half of r_h is tapped by the trim legs, so legs of a few r_h trim the whole network
-* by 4 to 5 % a step, and codes 0 to 7 raise its conductance by 1.27 times
-xrha in mh vss rsil w=1u l=91.8u b=0                     ; 638 ohm, r_h at code 0 is 1276 ohm
-xrhb mh out vss rsil w=1u l=91.8u b=0
-xrh0 mh zh0 vss rsil w=0.5u l=477.1u b=0                 ; 5.1 r_h
-xrh1 mh zh1 vss rsil w=0.5u l=224.5u b=0                 ; 2.4 r_h
-xrh2 mh zh2 vss rsil w=0.5u l=88.9u b=0                  ; 0.95 r_h
-xth0 zh0 tg0 out vss sg13_hv_nmos w=3.5u l=0.45u         ; on-resistance under 10 % of its leg
-xth1 zh1 tg1 out vss sg13_hv_nmos w=7.5u l=0.45u
-xth2 zh2 tg2 out vss sg13_hv_nmos w=15u l=0.45u
+* every element is built from one rsil strip, 0.5 x 31 um, 435 ohm at typ with its two
+* contact heads, so the array interdigitates strips of one size. the trim legs tap the
+* network at mh and weigh 1, 2 and 4, and codes 0 to 7 lower r_h by 1.43 times
+xrha in mh vss rsil w=0.5u l=31u b=0                     ; main, one strip
+xrhb1 mh hb vss rsil w=0.5u l=31u b=0                    ; main, two strips
+xrhb2 hb out vss rsil w=0.5u l=31u b=0
+* legs of r_h, typed out by cells/tia_strips.py
+xrh0_1 mh h0_1 vss rsil w=0.5u l=31u b=0                 ; 16 strips
+xrh0_2 h0_1 h0_2 vss rsil w=0.5u l=31u b=0
+xrh0_3 h0_2 h0_3 vss rsil w=0.5u l=31u b=0
+xrh0_4 h0_3 h0_4 vss rsil w=0.5u l=31u b=0
+xrh0_5 h0_4 h0_5 vss rsil w=0.5u l=31u b=0
+xrh0_6 h0_5 h0_6 vss rsil w=0.5u l=31u b=0
+xrh0_7 h0_6 h0_7 vss rsil w=0.5u l=31u b=0
+xrh0_8 h0_7 h0_8 vss rsil w=0.5u l=31u b=0
+xrh0_9 h0_8 h0_9 vss rsil w=0.5u l=31u b=0
+xrh0_10 h0_9 h0_10 vss rsil w=0.5u l=31u b=0
+xrh0_11 h0_10 h0_11 vss rsil w=0.5u l=31u b=0
+xrh0_12 h0_11 h0_12 vss rsil w=0.5u l=31u b=0
+xrh0_13 h0_12 h0_13 vss rsil w=0.5u l=31u b=0
+xrh0_14 h0_13 h0_14 vss rsil w=0.5u l=31u b=0
+xrh0_15 h0_14 h0_15 vss rsil w=0.5u l=31u b=0
+xrh0_16 h0_15 zh0 vss rsil w=0.5u l=31u b=0
+xrh1_1 mh h1_1 vss rsil w=0.5u l=31u b=0                 ; 8 strips
+xrh1_2 h1_1 h1_2 vss rsil w=0.5u l=31u b=0
+xrh1_3 h1_2 h1_3 vss rsil w=0.5u l=31u b=0
+xrh1_4 h1_3 h1_4 vss rsil w=0.5u l=31u b=0
+xrh1_5 h1_4 h1_5 vss rsil w=0.5u l=31u b=0
+xrh1_6 h1_5 h1_6 vss rsil w=0.5u l=31u b=0
+xrh1_7 h1_6 h1_7 vss rsil w=0.5u l=31u b=0
+xrh1_8 h1_7 zh1 vss rsil w=0.5u l=31u b=0
+xrh2_1 mh h2_1 vss rsil w=0.5u l=31u b=0                 ; 4 strips
+xrh2_2 h2_1 h2_2 vss rsil w=0.5u l=31u b=0
+xrh2_3 h2_2 h2_3 vss rsil w=0.5u l=31u b=0
+xrh2_4 h2_3 zh2 vss rsil w=0.5u l=31u b=0
+xth0 zh0 tg0 out vss sg13_hv_nmos w=3u l=0.45u             ; 8 % of its leg
+xth1 zh1 tg1 out vss sg13_hv_nmos w=6u l=0.45u
+xth2 zh2 tg2 out vss sg13_hv_nmos w=12u l=0.45u
 
 * low range, closed to out by the range switch at x
-xrla in ml vss rsil w=1u l=44.6u b=0                     ; 310 ohm, sized from z_l with the loop gain
-xrlb ml x vss rsil w=1u l=44.6u b=0
-xrl0 ml zl0 vss rsil w=0.5u l=231.8u b=0
-xrl1 ml zl1 vss rsil w=0.5u l=109.1u b=0
-xrl2 ml zl2 vss rsil w=0.5u l=43.2u b=0
-xtl0 zl0 tg0 x vss sg13_hv_nmos w=7.5u l=0.45u
-xtl1 zl1 tg1 x vss sg13_hv_nmos w=15u l=0.45u
-xtl2 zl2 tg2 x vss sg13_hv_nmos w=30u l=0.45u
+* the same strips at half the resistance, so r_l tracks r_h at every code
+xrla1 in ml vss rsil w=0.5u l=31u b=0                    ; main, two strips in parallel
+xrla2 in ml vss rsil w=0.5u l=31u b=0
+xrlb1 ml lb vss rsil w=0.5u l=31u b=0                    ; main, two by two strips
+xrlb2 ml lb vss rsil w=0.5u l=31u b=0
+xrlb3 lb x vss rsil w=0.5u l=31u b=0
+xrlb4 lb x vss rsil w=0.5u l=31u b=0
+* legs of r_l, typed out by cells/tia_strips.py
+xrl0_1 ml l0_1 vss rsil w=0.5u l=31u b=0                 ; 8 strips
+xrl0_2 l0_1 l0_2 vss rsil w=0.5u l=31u b=0
+xrl0_3 l0_2 l0_3 vss rsil w=0.5u l=31u b=0
+xrl0_4 l0_3 l0_4 vss rsil w=0.5u l=31u b=0
+xrl0_5 l0_4 l0_5 vss rsil w=0.5u l=31u b=0
+xrl0_6 l0_5 l0_6 vss rsil w=0.5u l=31u b=0
+xrl0_7 l0_6 l0_7 vss rsil w=0.5u l=31u b=0
+xrl0_8 l0_7 zl0 vss rsil w=0.5u l=31u b=0
+xrl1_1 ml l1_1 vss rsil w=0.5u l=31u b=0                 ; 4 strips
+xrl1_2 l1_1 l1_2 vss rsil w=0.5u l=31u b=0
+xrl1_3 l1_2 l1_3 vss rsil w=0.5u l=31u b=0
+xrl1_4 l1_3 zl1 vss rsil w=0.5u l=31u b=0
+xrl2_1 ml l2_1 vss rsil w=0.5u l=31u b=0                 ; 2 strips
+xrl2_2 l2_1 zl2 vss rsil w=0.5u l=31u b=0
+xtl0 zl0 tg0 x vss sg13_hv_nmos w=6u l=0.45u
+xtl1 zl1 tg1 x vss sg13_hv_nmos w=12u l=0.45u
+xtl2 zl2 tg2 x vss sg13_hv_nmos w=24u l=0.45u
 
 * power-down clamp
 xclamp in enb vss vss sg13_lv_nmos w=4u l=0.13u          ; 10 uA base at a few mV
-
-* wire loads
-xwin in vss cparasitic c=20f
-xwig ig vss cparasitic c=15f
-xwout out vss cparasitic c=20f
-xwx x vss cparasitic c=10f
-xwmh mh vss cparasitic c=10f
-xwml ml vss cparasitic c=10f
-xwpg pg vss cparasitic c=10f
-xwvp vp vss cparasitic c=30f
 .ends vtia_tia

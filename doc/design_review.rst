@@ -149,3 +149,66 @@ Second review
      - pd bench, powerdown row at fast and 85 C: 0.46 uA from both rails. A device run at
        ff and 85 C gave 0.20 uA for a 60 um lv PMOS at zero gate drive, half of the TIA's
        budget, so the case held in kind though below the feared size.
+
+Review of the trim search and the drawn core
+--------------------------------------------
+
+A third set of cases was found by reading the plan for the trim search and the drawn core,
+with the first cut's netlists and figures. Each is numbered as in the review (S1 to S5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Trim legs of 1, 2.1 and 5.2 on the network midpoint step unevenly, so a wcs die runs
+       out of code at 27 C and the high range reads about 62 dBOhm at slow once contact
+       heads are counted.
+     - high
+     - Both networks are built from one rsil strip (0.5 x 31 um, 435 ohm at typ with its
+       heads). The legs of R_H are 16, 8 and 4 strips in series on the midpoint, R_L is the
+       same network at half the resistance, and codes 0 to 7 span 1.43 times in
+       resistance. The code is searched at 27 C, 1.2 V and 3.3 V and scored by the larger
+       miss of the two ranges from 59.7 and 49.7 dBOhm. A first attempt with 35.5 um
+       strips spanned 1.31 times and left the wcs and bcs dies on codes 7 and 0.
+     - tia bench at every corner prints the code beside its figures (typ 3, slow and cold
+       6, fast 1) and the zt_high and zt_low rows on the extracted core; the crossings run.
+   * - S2
+     - Unit segments of 1 um would load the network midpoint and cost the high range 4 to
+       6 degrees of phase margin at cold.
+     - medium
+     - 0.5 um strips, with the mains as strips in parallel and series. Extraction puts
+       7 fF on mh and 15 fF on ml.
+     - stability_high at cold on the extracted core (74 degrees).
+   * - S3
+     - The shifter's four lv devices under the thick-oxide marker read as hv gates below
+       0.45 um, so DRC and LVS fail.
+     - medium
+     - The hv region keeps every hv device inside one guard ring with its thick-oxide
+       marker, and the shifter's lv devices and the range gating above the ring, outside
+       the marker.
+     - DRC and LVS of signoff/core.toml.
+   * - S4
+     - vtia_shifter sat in vtia_switch.spice with wire loads, which LVS refuses, and Magic
+       writes rppd and rhigh without EXTBlock and rhigh without nSD.
+     - medium
+     - vtia_shifter has a leaf file of its own without wire loads, and the drawn blocks lost
+       theirs. layout/markers.py adds 111/0 over every resistor body that lacks it and 7/0
+       over the rhigh, and every resistor is drawn with bar 0.
+     - LVS of signoff/core.toml; every channel deck runs with the shifter leaf.
+   * - S5
+     - One device per finger slows every transient on the extracted core, and a search copy
+       of the core inside each transient would add more.
+     - medium
+     - The channel, train and wake-under-train benches run a core-only search deck first
+       and then their transient with the code found. Every long transient limits its step
+       to 200 ps, which cut the channel deck on the extracted core at typ from about
+       10 to about 3.3 minutes with settling and wake-up within 0.01 ns of each other.
+       The bright train is cut from 2 us to 0.6 us.
+     - CI log of the landing.
+

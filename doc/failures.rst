@@ -50,40 +50,120 @@ typ with the refresh switches removed), more than the 10 uA signal it must read.
 the input during the train charges the coupling capacitor away from its bias. The sequencer now
 drives rfs for the last 5 ns of every gap and a 1/2 um switch pair restores the gate to its
 bias, which brought the shift to 0.52 mV at typ and at most 1.28 mV over the corners (signoff
-run, whole).
+run, whole, on the schematics). The train is now 0.6 us long (see below).
 
 Comparator offset over the budget
 ---------------------------------
 
 The comparator offset was estimated at 9 mV at 3 sigma from the kit's area mismatch
-coefficients, but ten mismatch samples of the threshold bench at typ gave a sigma of 6.5 mV,
-about 19 mV at 3 sigma against the 15 mV budget. The length mismatch of the 0.25 um input
-devices does not shrink with area. The threshold row still holds in every sample (worst depth
-0.383 V against 0.45 V). Open: longer input devices trade against the 0.8 ns delay budget,
-which the slow corner meets by only 0.02 ns.
+coefficients, but the threshold bench at typ gave a sigma of 5.37 mV over 30 mismatch samples
+(16.1 mV at 3 sigma) against the 15 mV budget. The kit's mismatch model adds an absolute
+2 nm sigma on the gate length of every device, which does not shrink with area, and the
+first stage has diode loads, so the mirrors' mismatch reaches the input at about unit gain.
+Each attempt below ran 30 samples of the threshold bench at typ on the schematic, with the
+offset taken as the output level at which set rises less the threshold before the trip.
+
+- Input pair alone at 24/0.35 um: 10 samples gave 5.8 mV sigma, against 6.5 mV for the same
+  10 samples of the first cut.
+- Pair, loads and both mirrors doubled at the same lengths: 4.4 mV sigma (13.2 mV at
+  3 sigma), but the comparator delay rose from 0.50 to 0.82 ns at typ.
+- NMOS loads and mirror at 1 um: 3.2 mV sigma (9.5 mV), delay 1.4 ns at slow.
+- NMOS loads and mirror at 0.7 um: 3.7 mV sigma (11.1 mV), delay 1.15 ns at slow.
+- Kept: pair 24/0.35 um, NMOS loads 12/0.5 um and mirror 24/0.5 um, PMOS mirror 32/0.35 um
+  and a tail of 13 units in place of 9: 4.66 mV sigma (14.0 mV at 3 sigma), delay 0.87 ns at
+  slow against the 0.8 ns of the switching budget. The comparator draws 0.16 mA more.
+
+The threshold_mismatch row holds on the extracted core (0.360 to 0.376 V over its ten
+samples at typ, sigma of the offset 3.0 mV, signoff run, whole). The delay is 0.07 ns over
+the plan's comparator budget at slow on the schematic, and 1.33 ns at slow and 1.28 ns at cold
+on the extracted core, where the comparator's own wiring adds to its nodes. The settle row,
+which includes it, holds at every corner (3.41 ns at slow).
 
 Inverter current follows the supply
 -----------------------------------
 
 The mirror reference is a resistor against a PMOS diode, so its current follows vdd minus the
-diode voltage. The channel bench (signoff run, whole) printed a core supply current of
-1.46 mA at slow, 1.39 mA at cold and 3.34 mA at fast, against 2.26 mA at typ. The stability,
-bandwidth, noise and settling rows still hold at every corner, and the quiescent row is held
-at typ only. Open: a reference that holds the inverter current near 2 mA at every corner, as
-the plan asks, comes with the corner work.
+diode voltage. The channel bench on the extracted core (signoff run, whole) printed a core
+supply current of 1.53 mA at slow, 1.44 mA at cold and 3.54 mA at fast, against 2.37 mA at
+typ. The first cut's schematic gave 1.46, 1.39, 3.34 and 2.26 mA. The stability, bandwidth,
+noise and settling rows still hold at every corner, and the quiescent row is held at typ
+only. Open: a reference that holds the inverter current near 2 mA at every corner, as the
+plan asks. It lies outside the drawn core and can be replaced without redrawing it.
 
 Noise stretch goal at typ
 -------------------------
 
-The high-range input noise at typ is 68.2 nA against the 65 nA stretch goal (tia bench, signoff
-run, whole), above the 57 nA that the plan expected. Besides the 50 nA of R_H, the trim legs
-on the network midpoint, the 0.5 Mohm PMOS bias resistor and the inverter noise on an input
-node near 1 pF add more than the plan's estimate. The binding 90 nA row holds at every corner
-(79.1 nA at fast). No attempt to close the stretch goal was made yet.
+The high-range input noise at typ is 67.7 nA against the 65 nA stretch goal (tia bench on the
+extracted core, signoff run, whole), above the 57 nA that the plan expected. Besides the 50 nA
+of R_H, the trim legs on the network midpoint, the 0.5 Mohm PMOS bias resistor and the
+inverter noise on an input node near 1 pF add more than the plan's estimate. The binding
+90 nA row holds at every corner (71.1 nA at fast). No attempt to close the stretch goal was
+made yet.
 
 Transimpedance at slow and fast with the mid code
 -------------------------------------------------
 
 With the trim held at code 4 the tia bench gave 62.2 and 52.2 dBOhm at slow and 57.7 and
 47.8 dBOhm at fast, outside the 58 to 62 and 48 to 52 windows, as the rsil spread predicts.
-Open until the trim search is built, which picks the code at 27 C for each process.
+Fixed by the trim search at 27 C and the new leg weights (next entry).
+
+Trim legs that ran out of code
+------------------------------
+
+The first networks built from one rsil strip used 35.5 um strips, a main of one strip and
+of 1.5 strips and legs of 16, 8 and 4 strips. Their codes spanned 1.31 times in resistance,
+and the tia bench's search pegged the slow and cold dies at code 7 (59.83 dBOhm at 27 C
+against the 59.7 target) and the fast die at code 0 (59.74 dBOhm). The figures at the corners
+still met their rows, but a wcs or bcs die had no code left. With 31 um strips and a second
+main of two strips the span is 1.43 times. The search then finds code 6 at slow and cold,
+1 at fast and 3 at typ, and the extracted core reads 58.87 to 61.12 dBOhm and 48.76 to
+51.17 dBOhm over the four corners (tia bench, signoff sim at each corner).
+
+Channel transient on the extracted core
+---------------------------------------
+
+The channel deck took about 10 minutes at typ on the extracted core against 2.5 minutes on
+the schematic, because Magic writes one device per finger and its step was held at the
+10 ps print step. With the step limited to 200 ps it took 3.3 minutes, and settling and
+wake-up moved by 0.01 ns (2.468 against 2.478 ns, 79.563 against 79.573 ns). Every long
+transient now gives its step limit.
+
+Bright train cut to 0.6 us
+--------------------------
+
+The 2.3 us bright train would have taken most of the CI time on the extracted core. It now
+runs 30 windows (0.6 us). With the refresh switches removed, that train moves the output at
+typ by 9.49 mV, against 12.6 mV for the 2 us train on the schematic, so the shift that the
+refresh must hold is still plain. With the refresh it moves by 0.62 mV (train bench at typ,
+extracted core).
+
+Comparator pair drops clashed after resizing
+--------------------------------------------
+
+The first comparator layout with the larger pair at 6 fingers a side failed LVS: left and
+right were merged, and one NMOS and one PMOS went missing in the count. The layout script
+reported a clash of the left and right drops in the channel below the pair, where a longer
+gate moved the pair's columns over the mirror's. The pair keeps 4 fingers a side at 6 um and
+sits 0.8 um in from the rows below. LVS then matched.
+
+Connectivity faults in the drawn core hide its inner nets
+---------------------------------------------------------
+
+A layout fault that changes connectivity (for example the range switch gate on the wrong
+track) still extracts, but LVS no longer maps the inner net names, so the tia bench's probe
+of the net x fails and the run is void rather than failing a row. The layout faults are
+therefore planted in signoff/core.toml, where LVS and the core bench catch them. The first
+cut's schematic faults on vtia_tia and vtia_switch were dropped, since those schematics are
+no longer simulated.
+
+Output wiring over its budget
+-----------------------------
+
+Extraction puts 97 fF on out (coupling included) against the 50 fF that the plan allows the
+wiring, while in carries 12 fF. About 55 fF lies in the source and drain straps of the two
+32-finger inverter devices, which couple to vss and to the header node vp, and 20 fF is
+coupling to x, most of it between the interleaved stripes of the range switch. Narrowing
+the out and x tracks of the hv region to 0.6 um, 1 um apart, took 4 fF off. Every row holds
+with it (high-range bandwidth 660 MHz and phase margin 74 degrees or more). Open, and listed
+in signoff/pending.
+

@@ -14,8 +14,11 @@ DEPTH = 0.35
 SWING = 0.6
 
 
+ZT_HIGH = 1000.0
+
+
 def synthetic(windows, wake_tau=5e-9, t_enable=10e-9, t_release=75e-9, t_ready=90e-9,
-              early_range_fall=False, stop=None):
+              early_range_fall=False, stop=None, kick=(0.0, 1e-9)):
     """Waveforms of a channel with known answers; windows are (open, level, tau) tuples."""
     stop = stop or windows[-1][0] + 40e-9
     count = int(stop / STEP) + 1
@@ -44,6 +47,11 @@ def synthetic(windows, wake_tau=5e-9, t_enable=10e-9, t_release=75e-9, t_ready=9
             if t_close <= t < t_close + 5e-9:
                 rel = True
             low = level > 500e-6
+            if not low and t_open <= t:
+                if t < t_end:
+                    out = DARK - level * ZT_HIGH * (1 - math.exp(-(t - t_open) / tau))
+                elif t < t_close + 5e-9:
+                    out = DARK - level * ZT_HIGH * math.exp(-(t - t_end) / 0.3e-9)
             if low and t_open <= t:
                 if t < t_end:
                     out = DARK - SWING + SWING * math.exp(-(t - t_open) / tau)
@@ -55,6 +63,14 @@ def synthetic(windows, wake_tau=5e-9, t_enable=10e-9, t_release=75e-9, t_ready=9
                     latch = 0.0
             if t_close + 10e-9 <= t < t_close + 30e-9 and low:
                 shown = VDD
+        # the range switch's gate falls 1.5 ns after rel rises and kicks out upwards
+        amplitudes, kick_tau = kick
+        low_windows = [t_open for t_open, level, *rest in windows if level > 500e-6]
+        for index, t_open in enumerate(low_windows):
+            amplitude = amplitudes[index] if isinstance(amplitudes, list) else amplitudes
+            since = t - (t_open + 10e-9 + 1.5e-9)
+            if since >= 0:
+                out += amplitude * math.exp(-since / kick_tau)
         record["out"][k] = out
         record["rel"][k] = VDD if rel else 0.0
         record["iph"][k] = iph
@@ -176,3 +192,52 @@ def test_whole_record_round_trip(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "ok = 1" in printed
     assert "settle_ns = " in printed
+
+
+def expected_kick_pct(amplitude, tau):
+    # the next window opens 20 ns after this one, the kick starts 11.5 ns after it
+    since = 20e-9 - channel_check.BEFORE_PULSE_S - 11.5e-9
+    residue = amplitude * math.exp(-since / tau)
+    return 100 * residue / (200e-6 * ZT_HIGH)
+
+
+def test_kick_known_answer():
+    result = channel_check.evaluate(synthetic(train([1e-9]), kick=(0.02, 2e-9)))
+    assert result["ok"] == 1, result["failures"]
+    assert result["kick_pct"] == pytest.approx(expected_kick_pct(0.02, 2e-9), rel=0.05)
+
+
+def test_kick_scales_with_amplitude():
+    small = channel_check.evaluate(synthetic(train([1e-9]), kick=(0.02, 3e-9)))["kick_pct"]
+    large = channel_check.evaluate(synthetic(train([1e-9]), kick=(0.04, 3e-9)))["kick_pct"]
+    assert large / small == pytest.approx(2.0, rel=0.05)
+
+
+def test_kick_slower_decay_reads_larger():
+    result = channel_check.evaluate(synthetic(train([1e-9]), kick=(0.3, 2e-9)))
+    assert result["kick_pct"] == pytest.approx(expected_kick_pct(0.3, 2e-9), rel=0.05)
+    assert result["kick_pct"] > 2.0
+
+
+def test_kick_upward_and_downward_read_alike():
+    up = channel_check.evaluate(synthetic(train([1e-9]), kick=(0.05, 2e-9)))["kick_pct"]
+    down = channel_check.evaluate(synthetic(train([1e-9]), kick=(-0.05, 2e-9)))["kick_pct"]
+    assert up == pytest.approx(down, rel=0.05)
+
+
+def test_no_kick_reads_zero():
+    result = channel_check.evaluate(synthetic(train([1e-9])))
+    assert result["kick_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_kick_without_a_200_ua_window_fails():
+    windows = [(200e-9, 10e-6, 1e-9), (220e-9, 1e-3, 1e-9), (240e-9, 100e-6, 1e-9)]
+    with pytest.raises(channel_check.RecordError):
+        channel_check.evaluate(synthetic(windows))
+
+
+
+@pytest.mark.parametrize("amplitudes", [[0.02, 0.06], [0.06, 0.02]])
+def test_kick_takes_worst_window(amplitudes):
+    result = channel_check.evaluate(synthetic(train([1e-9, 1e-9]), kick=(amplitudes, 2e-9)))
+    assert result["kick_pct"] == pytest.approx(expected_kick_pct(0.06, 2e-9), rel=0.05)

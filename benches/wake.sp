@@ -1,0 +1,46 @@
+vtia wake-up of the core from its precharge, sequencer edges from sources
+
+xcore iin iin out pg vbp vth set range gate en enh tg0 tg1 tg2 vdd vddio 0 vtia_core
+xwake iin out pg vbp vpre pre rfs en vdd 0 vtia_wakeup
+xdivider vpre vth en 0 vtia_divider
+xshiften en enh vdd vddio 0 vtia_shifter
+xshift0 0 tg0 vdd vddio 0 vtia_shifter
+xshift1 0 tg1 vdd vddio 0 vtia_shifter
+xshift2 vdd tg2 vdd vddio 0 vtia_shifter
+
+* supplies
+vdd vdd 0 {vdd}
+vio vddio 0 {vddio}
+
+* enable, and the sequencer's edges as the channel bench shows them: the precharge
+* releases at 75.1 ns, rfs is high for the last 5 ns of every gap, the latch stays armed
+ven en0 0 pwl(0 0 10.5n 0 10.6n {vdd})
+ren en0 en 50
+vpre pre0 0 pwl(0 {vdd} 75.1n {vdd} 75.15n 0)
+rpre pre0 pre 50
+vrfs rfs0 0 pulse(0 {vdd} 75.1n 50p 50p 4.95n 20n)
+rrfs rfs0 rfs 50
+vrange range0 0 0
+rrange range0 range 50
+
+* photodiode at its base and the next stage
+iph 0 iin dc 10u
+cpd iin 0 0.5p
+rpd iin 0 100meg
+cout out 0 0.3p
+
+.control
+set num_threads=1
+option reltol=1e-4 method=gear
+save out en
+tran 20p 200n 0 200p
+meas tran dark avg v(out) from=160n to=180n
+meas tran t_enable when v(en)=0.6 rise=1
+let error = abs(v(out)-dark)
+meas tran t_woken when error=4m cross=last from=12n to=180n
+let wake_ns = (t_woken-t_enable)*1e9
+meas tran out_at_100 find v(out) at=110.5n
+let residue_mv = (out_at_100-dark)*1e3
+print wake_ns residue_mv dark
+.endc
+.end

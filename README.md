@@ -24,46 +24,66 @@ The core runs from 1.08 to 1.32 V, the switch drivers from 3.0 to 3.6 V, over 0 
        +<-- wake-up: bias mirror, replica inverter, precharge of in, out and the PMOS gate
 
  clk, en, win --> sequencer --> pre, rel, rfs, rdy, rng   (reads range from the latch)
- en, trim[2:0] --> analog blocks directly
+ en, trim[2:0] --> static level shifters --> analog blocks directly
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/vtia.toml`, run whole on the schematic
-netlists of this tree (no block is drawn yet), with the trim held at code 4. The bench that
-prints each figure is named in the first column. Limits are the specification's, except the
-last two rows, which are the project's own rows for cases of the second design review. Rows
-marked open stand in signoff/pending with their reason.
+Every figure below comes from one `signoff run signoff/vtia.toml`, run whole on this tree on
+2026-12-24. The drawn core (vtia_core: the TIA, both feedback networks, the range switch with
+its level shifter and the comparator) is simulated from its extracted netlist. The wake-up
+block, divider, latch and the static level shifters are simulated from their schematics, and
+the sequencer runs in the transient through d_cosim. The noise figure is an estimate from
+`.noise` on the extracted core, because ngspice has no periodic noise analysis. Limits are the
+specification's, except the last five rows, which are the project's own rows for cases of the
+design reviews. Rows marked open stand in signoff/pending with their reason.
 
-| Figure (bench) | Limit | typ | slow | cold | fast | Status |
+| Figure (bench, netlist) | Limit | typ | slow | cold | fast | Status |
 |---|---|---|---|---|---|---|
-| high-range transimpedance, dBOhm (tia) | 58 to 62 | 59.70 | 62.22 | 60.02 | 57.69 | open, trim search not built |
-| low-range transimpedance, dBOhm (tia) | 48 to 52 | 49.73 | 52.23 | 49.86 | 47.77 | open, trim search not built |
-| high-range bandwidth, MHz (tia) | at least 150 | 1181 | 863 | 1072 | 1522 | met |
-| high-range phase margin, deg (tia) | at least 60 | 68.4 | 68.5 | 65.4 | 68.5 | met |
-| low-range phase margin, deg (tia) | at least 45 | 56.5 | 56.8 | 56.9 | 56.4 | met |
-| switch on-resistance over R_L (tia) | at most 0.1 | 0.039 | 0.042 | 0.034 | 0.038 | met |
-| input noise 1 kHz to 150 MHz, nA rms, from .noise (tia) | at most 90 | 68.2 | 59.7 | 63.0 | 79.1 | met |
-| settling to 2 % after the threshold crossing, ns (channel) | at most 5 | 1.85 | 2.67 | 2.30 | 1.37 | met |
-| wake-up from en to settled output, ns (channel) | at most 100 | 79.6 | 79.6 | 79.6 | 79.5 | met |
-| function, windows of 0 to 1000 uA (channel) | 1 | 1 | 1 | 1 | 1 | met |
-| quiescent core current, mA (channel) | at most 3 at typ | 2.26 | 1.46 | 1.39 | 3.34 | met at typ |
-| output DC level, V (channel) | printed | 0.549 | 0.538 | 0.580 | 0.542 | |
-| threshold depth, V (threshold) | at most 0.45 | 0.365 | 0.362 | 0.390 | 0.355 | met |
-| threshold depth over 10 mismatch samples, V (threshold) | at most 0.45 | 0.352 to 0.383 | | | | met |
-| power-down current, both rails, uA (pd, fast at 85 C) | at most 2 | | | | 0.46 | met |
-| start-up in both supply orders (startup) | 1 | 1 | 1 | 1 | 1 | met |
-| output shift after 2 us of 1 mA windows, mV (train) | at most 4 | 0.52 | 1.28 | 0.79 | 0.18 | met |
-| gap-level error about 100 ns after waking under 1 mA windows, mV (wake_train) | at most 4 | 0.18 | 1.25 | 1.01 | 0.00 | met |
+| trim code found at 27 C, 1.2 V and 3.3 V (tia, extracted) | printed | 3 | 6 | 6 | 1 | |
+| high-range transimpedance, dBOhm (tia, extracted) | 58 to 62 | 59.79 | 61.11 | 58.89 | 58.87 | met |
+| low-range transimpedance, dBOhm (tia, extracted) | 48 to 52 | 49.91 | 51.17 | 48.76 | 49.05 | met |
+| high-range bandwidth, MHz (tia, extracted) | at least 150 | 845 | 671 | 864 | 1051 | met |
+| high-range phase margin, deg (tia, extracted) | at least 60 | 76.7 | 76.8 | 73.8 | 77.2 | met |
+| low-range phase margin, deg (tia, extracted) | at least 45 | 58.5 | 59.1 | 59.1 | 59.3 | met |
+| switch on-resistance over R_L (tia, extracted) | at most 0.1 | 0.038 | 0.046 | 0.038 | 0.033 | met |
+| input noise 1 kHz to 150 MHz, nA rms, from .noise (tia, extracted) | at most 90 | 67.7 | 65.5 | 69.5 | 71.1 | met |
+| settling to 2 % after the threshold crossing, ns (channel, extracted core) | at most 5 | 2.48 | 3.41 | 3.05 | 1.89 | met |
+| wake-up from en to settled output, ns (channel, extracted core) | at most 100 | 79.6 | 79.6 | 79.6 | 79.6 | met |
+| function, windows of 0 to 1000 uA (channel, extracted core) | 1 | 1 | 1 | 1 | 1 | met |
+| quiescent core current, mA (channel, extracted core) | at most 3 at typ | 2.37 | 1.53 | 1.44 | 3.54 | met at typ |
+| output DC level, V (channel, extracted core) | printed | 0.549 | 0.538 | 0.580 | 0.542 | |
+| threshold depth, V (threshold, extracted core) | at most 0.45 | 0.367 | 0.366 | 0.393 | 0.357 | met |
+| threshold depth over 10 mismatch samples, V (threshold, extracted core) | at most 0.45 | 0.360 to 0.376 | | | | met |
+| power-down current, both rails, uA (pd, extracted core, fast at 85 C) | at most 2 | | | | 0.62 | met |
+| start-up in both supply orders (startup, extracted core) | 1 | 1 | 1 | 1 | 1 | met |
+| output shift after 0.6 us of 1 mA windows, mV (train, extracted core) | at most 4 | 0.62 | 1.45 | 0.85 | 0.23 | met |
+| gap-level error about 100 ns after waking under 1 mA windows, mV (wake_train, extracted core) | at most 4 | 0.17 | 1.21 | 0.93 | 0.00 | met |
+| range-return kick where a pulse 1 ns early would start, % of a 200 uA step (channel, extracted core) | at most 2 | 0.85 | 0.73 | 0.80 | 0.37 | met |
+| wake-up of the core over 10 mismatch samples, ns (wake, extracted core) | at most 100 | 65.17 to 65.19 | | | | met |
 
-Stretch goals: the bandwidth exceeds 300 MHz at every corner. The noise at typ is 68.2 nA
-against the 65 nA stretch goal, which is missed. The noise figure is an estimate from
-`.noise` on the schematic, because ngspice has no periodic noise analysis.
+Stretch goals: the bandwidth exceeds 300 MHz at every corner. The noise at typ is 67.7 nA
+against the 65 nA stretch goal, which is missed. The corners are typ (tt, 1.2 V, 3.3 V,
+27 C), slow (ss, 1.08 V, 3.0 V, 85 C, wcs passives), cold (ss, 1.08 V, 3.6 V, 0 C, wcs
+passives) and fast (ff, 1.32 V, 3.6 V, 0 C, bcs passives). The real-number model, the
+sequencer's own bench, its reset test and its flow run are not built yet, so their rows are
+open. That run took 18.5 minutes on 8 cores, of which the longest single run was the
+wake-under-train deck at cold (11 minutes, run beside the others).
 
-The corners are typ (tt, 1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, 85 C, wcs passives),
-cold (ss, 1.08 V, 3.6 V, 0 C, wcs passives) and fast (ff, 1.32 V, 3.6 V, 0 C, bcs passives).
-The real-number model, the sequencer's own bench, its reset test, its flow run and the drawn
-core are not built yet, so their rows are open.
+### The drawn core
+
+`signoff run signoff/core.toml` passes: zero errors in the kit's KLayout deck, an LVS match,
+the core bench's bandwidth row (678 to 1182 MHz with trim code 4) and its three planted layout
+faults. The core measures 207 x 106 um (22,001 um2 by the LVS item) and holds 70
+MOS, 59 resistors and two MIM capacitors. Magic extracts the MOS as 250 devices, one a
+finger. Extraction puts 12 fF on in and 97 fF on out, coupling included. The out figure is over the 50 fF that the plan allows the wiring, and is
+listed in signoff/pending. The project's own rule check (`make rules`) reads LU.b as 11.3 um
+at most from a substrate tie and finds no wide-metal spacing fault.
+
+![vtia_core, drawn by layout/vtia_core.tcl](doc/vtia_core.png)
+
+The picture is made by `make layout-png` (layout/plot.py) from the GDS that `make layout`
+writes into build/. Results at the crossing corners are in doc/crossings.rst.
 
 ## Pins
 
@@ -86,27 +106,34 @@ The sequencer timing, with numbered clock edges, is in doc/timing.rst.
 ## Tools
 
 The project needs the `signoff` command, the machine's tested sign-off tool, with ngspice 45,
-Verilator, Icarus Verilog, Yosys and the ihp-sg13g2 kit under `PDK_ROOT`. Only a run whose last
-line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the
-list in signoff/pending. Python 3 runs the channel record check, and its tests use pytest,
-which the test command installs into build/venv.
+Verilator, Icarus Verilog, Yosys, Magic, KLayout and the ihp-sg13g2 kit under `PDK_ROOT`. Only
+a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has
+every failure on the list in signoff/pending. Python 3 runs the channel record check, the
+trim-search runner, the GDS marker step and the rule check. Their tests use pytest, and the
+rule check and the marker step use the klayout module from PyPI, both of which the test
+command installs into build/venv.
 
 ## Use
 
 From a fresh clone:
 
-    make channel    # the main job: builds the sequencer library and runs the channel bench at typ
-    make test       # the tests: record-check tests, then signoff run, whole, then the open items
+    make channel    # the main job: draws the core and runs the channel bench at typ
+    make test       # own tests, own rule check, then signoff/core.toml and signoff/vtia.toml, then the open items
 
-`.ci/run` installs what is missing and calls `make test`. `make tia` runs the small-signal bench
-at typ. Each bench is a plain ngspice deck in benches/, and every block is a hand-written SPICE
-subcircuit in cells/, one block a file.
+`.ci/run` installs what is missing and calls `make test`. `make tia` runs the small-signal
+bench at typ. `make layout` draws the core into build/gds, `make rules` measures LU.b and the
+wide-metal spacing rules on it, `make crossings` runs the tia, threshold and shifter benches
+at the four crossing corners, `make shifter` runs the shifter bench at the four corners and
+`make sequencer-cosim` the sequencer's co-simulation deck at typ. The last three use
+benches/design.toml, which adds the crossing corners and the design benches to the sign-off
+configuration and is not run by CI.
 
 | Path | Contents |
 |---|---|
-| cells/ | vtia_tia, vtia_switch, vtia_comparator, vtia_divider, vtia_latch, vtia_wakeup, and vtia_core and vtia_channel, which only instance them |
+| cells/ | vtia_tia, vtia_switch, vtia_shifter, vtia_comparator, vtia_divider, vtia_latch, vtia_wakeup, and vtia_core and vtia_channel, which only instance them. The trim legs of vtia_tia are typed out by cells/tia_strips.py; every other line is hand-written |
+| layout/ | the Magic script of the core (vtia_core.tcl) and its three regions, the marker step, the rule check and the picture script |
 | rtl/ | the sequencer and its co-simulation top |
-| benches/ | tia, channel, threshold, pd, startup, train and wake_train decks, the shared host netlist, the d_cosim interface, the channel record check, the shifter and sequencer decks used while designing |
-| signoff/ | the configuration, the locked limits and the open items |
-| tests/ | tests of the record check, planted faults |
-| doc/ | design review, design failures, sequencer timing |
+| benches/ | tia, channel, threshold, wake, pd, startup, train, wake_train and core decks, the trim search, the command-bench runner, the channel record check, the shifter and sequencer design decks |
+| signoff/ | the configurations, the locked limits and the open items |
+| tests/ | tests of the record check and the rule check, their cases, planted faults |
+| doc/ | design review, design failures, crossings, sequencer timing, the layout picture |

@@ -56,7 +56,9 @@ let isupply = i(vssd) - i(vddc)
 let margin = v(vpre) - v(out)
 meas tran depth find margin when v(range)=$&vmid rise=1
 meas tran vset find v(out) when v(set)=$&vmid rise=1
-meas tran vclear find v(out) when v(set)=$&vmid fall=1
+* release read on the rising ramp only, since the range switch closing kicks out, which
+* only the bench holds here, and glitches set for 0.7 ns at fast while the latch is set
+meas tran vclear find v(out) when v(set)=$&vmid fall=1 td=236n
 meas tran iq avg isupply from=60n to=100n
 meas tran vpreq find v(vpre) at=100n
 meas tran rangelow max v(range) from=232n to=235n

@@ -167,3 +167,14 @@ the out and x tracks of the hv region to 0.6 um, 1 um apart, took 4 fF off. Ever
 with it (high-range bandwidth 660 MHz and phase margin 74 degrees or more). Open, and listed
 in signoff/pending.
 
+
+Hysteresis read on a glitch of set
+----------------------------------
+
+With the drawn core in the threshold bench, the dynamic hysteresis figure read -20 mV at fast
+and -17 mV at ff with wcs passives. The bench drives out through 60 ohm with the TIA powered
+down, so when the latch closes the range switch, the rising gate kicks out above vth for a
+moment and the comparator drops set for 0.7 ns while the latch already holds the range. The
+bench took that first fall as the release. The release is now read on the rising ramp only,
+which gives 25.8 mV at fast. In the channel the TIA holds out, and the latch holds the range
+through such a glitch, so no row depended on the figure.

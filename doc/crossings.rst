@@ -1,0 +1,80 @@
+Crossing corners
+================
+
+The sign-off corners pair slow transistors with wcs passives and fast transistors with bcs
+passives. The crossings below pair them the other way, and run fast transistors hot at the
+lowest core supply and the split process cold at the lowest core supply against the highest
+switch rail. Each block's shortest bench was run once at each of them with ``make crossings``
+on 2026-12-24, on the drawn core's extracted netlist (tia and threshold benches) and on the
+switch schematic (shifter bench). The tia bench found its own trim code at 27 C, 1.2 V and
+3.3 V for each process and passive corner, as it does at the sign-off corners. No block
+stopped working and no row was missed, so no case was added as a row.
+
+======= ======== ====== ======= =====
+Name    Process  vdd    vddio   Temp
+======= ======== ====== ======= =====
+ss_bcs  ss, bcs  1.08 V 3.0 V   85 C
+ff_wcs  ff, wcs  1.32 V 3.6 V   0 C
+ff_hot  ff, typ  1.08 V 3.0 V   85 C
+sf_cold sf, typ  1.08 V 3.6 V   0 C
+======= ======== ====== ======= =====
+
+TIA core
+--------
+
+======================================== ============= ======= ======= ======= =======
+Figure (tia bench)                       Limit         ss_bcs  ff_wcs  ff_hot  sf_cold
+======================================== ============= ======= ======= ======= =======
+trim code                                              1       6       3       3
+high-range transimpedance, dBOhm         58 to 62      60.90   59.04   61.18   58.99
+low-range transimpedance, dBOhm          48 to 52      50.98   49.20   51.35   49.00
+high-range bandwidth, MHz                150 or more   772     913     680     908
+high-range phase margin, deg             60 or more    75.6    77.9    79.6    75.0
+low-range phase margin, deg              45 or more    61.0    57.0    59.7    58.4
+switch on-resistance over R_L            0.1 or less   0.048   0.033   0.038   0.036
+input noise, nA rms, from .noise         90 or less    67.3    68.5    65.4    69.0
+======================================== ============= ======= ======= ======= =======
+
+The least margin is the low range at ff_hot, 0.65 dB below its upper limit, where the trim
+found at 27 C meets the full rsil temperature drift to 85 C.
+
+Threshold chain
+---------------
+
+======================================== ============= ======= ======= ======= =======
+Figure (threshold bench)                 Limit         ss_bcs  ff_wcs  ff_hot  sf_cold
+======================================== ============= ======= ======= ======= =======
+threshold depth, V                       0.45 or less  0.372   0.349   0.309   0.387
+static hysteresis, mV                                  18.9    18.1    15.5    19.6
+comparator delay at 1 V/ns, ns                         1.32    0.72    0.94    1.11
+latch delay, ns                                        0.21    0.09    0.14    0.17
+======================================== ============= ======= ======= ======= =======
+
+The comparator delay at ss_bcs is over the 0.8 ns of the switching budget, as it is at the
+slow sign-off corner (1.33 ns), and is recorded in the design failures. The threshold at
+ff_hot is the shallowest of all corners, 0.31 V, still deeper than the 0.245 V peak of a
+200 uA pulse at slow.
+
+Range switch and level shifter
+------------------------------
+
+The shifter bench runs the switch schematic with its level shifter, the static enable and trim
+shifters, a vddio-first and a vdd-first supply ramp, and a forced 200 uA step through the on
+switch. It was also run at the four sign-off corners with ``make shifter``.
+
+================================== ===== ===== ===== ===== ====== ====== ====== =======
+Figure (shifter bench)             typ   slow  cold  fast  ss_bcs ff_wcs ff_hot sf_cold
+================================== ===== ===== ===== ===== ====== ====== ====== =======
+gate rise to 90 % of vddio, ns     0.51  0.78  0.69  0.38  0.78   0.38   0.56   0.58
+gate fall to 10 % of vddio, ns     1.06  1.52  1.21  0.82  1.52   0.82   1.16   1.01
+enable to vddio, ns                1.75  2.60  2.07  1.29  2.60   1.29   1.84   1.55
+switch on-resistance, ohm          20.9  30.8  18.7  16.3  30.8   16.3   26.3   18.1
+static current, uA                 0.06  0.07  0.06  0.05  0.07   0.05   0.11   0.06
+wakes low in both ramp orders      1     1     1     1     1      1      1      1
+highest lv drain, V                0.84  0.73  0.66  0.98  0.73   0.98   0.80   0.70
+function                           1     1     1     1     1      1      1      1
+================================== ===== ===== ===== ===== ====== ====== ====== =======
+
+The gate rises within the 1.0 ns budget everywhere. The lv pull-downs under their hv
+cascodes see at most 0.98 V, below the 1.32 V that a thin-oxide device may carry.
+

@@ -83,7 +83,9 @@ at most from a substrate tie and finds no wide-metal spacing fault.
 ![vtia_core, drawn by layout/vtia_core.tcl](doc/vtia_core.png)
 
 The picture is made by `make layout-png` (layout/plot.py) from the GDS that `make layout`
-writes into build/. Results at the crossing corners are in doc/crossings.rst.
+writes into build/. Results at the crossing corners, and the shifter bench at the four
+corners, are in doc/crossings.rst. The last result of the sequencer's co-simulation deck is
+in doc/timing.rst.
 
 ## Pins
 

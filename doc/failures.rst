@@ -128,6 +128,19 @@ the schematic, because Magic writes one device per finger and its step was held 
 wake-up moved by 0.01 ns (2.468 against 2.478 ns, 79.563 against 79.573 ns). Every long
 transient now gives its step limit.
 
+Range-return kick read on the next pulse
+----------------------------------------
+
+The first form of the kick figure read the output 8.9 ns after the window's own falling win
+edge, and gave 2.92 % of a 200 uA step at fast against the 2 % row (channel bench on the
+extracted core at fast). win trails the clock edge by 0.2 ns in the bench, so that instant
+fell 0.1 ns after the start of the next window's 1 ns early pulse, and the figure read the
+pulse, not the kick. The output itself was within 0.03 mV of its level before the window at
+that point on every on-time and late window. The figure now reads the output 1.3 ns before
+the next window's win edge, where an early pulse starts, against the same point before the
+window. It gave 0.37 to 0.85 % over the four corners (signoff run, whole), and the tests of
+the record check give the kick a known decay.
+
 Bright train cut to 0.6 us
 --------------------------
 

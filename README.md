@@ -67,7 +67,8 @@ against the 65 nA stretch goal, which is missed. The corners are typ (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, 3.0 V, 85 C, wcs passives), cold (ss, 1.08 V, 3.6 V, 0 C, wcs
 passives) and fast (ff, 1.32 V, 3.6 V, 0 C, bcs passives). The real-number model, the
 sequencer's own bench, its reset test and its flow run are not built yet, so their rows are
-open. That run took 18.5 minutes on 8 cores, of which the longest single run was the
+open. A planted slip in a schematic block, the divider's lower leg drawn a tenth of its
+length, is caught by the threshold row. That run took 18.5 minutes on 8 cores, of which the longest single run was the
 wake-under-train deck at cold (11 minutes, run beside the others). The same deck at slow took
 12 minutes when timed on its own with `signoff sim`, beside six crossing runs.
 

@@ -3,13 +3,16 @@ CONFIG := signoff/vtia.toml
 CORE_CONFIG := signoff/core.toml
 VENV := build/venv
 
-.PHONY: all cosim channel tia test pytest rules signoff clean
+.PHONY: all cosim channel tia test pytest rules plots signoff clean
 
 all: cosim layout
 
 include mk/cosim.mk
 include mk/layout.mk
 include mk/design.mk
+include mk/model.mk
+include mk/flow.mk
+include mk/logic.mk
 
 # main job: the whole channel at the typical corner
 channel: cosim layout
@@ -20,7 +23,7 @@ tia: layout
 
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet pytest klayout
+	$(VENV)/bin/pip install --quiet pytest klayout matplotlib
 
 pytest: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
@@ -28,6 +31,10 @@ pytest: $(VENV)/bin/pytest
 # the project's own measure of LU.b and the wide-metal spacing rules on the drawn core
 rules: layout $(VENV)/bin/pytest
 	$(VENV)/bin/python layout/rules.py build/gds/vtia_core.gds vtia_core
+
+# datasheet curves, after make transfer and a whole sign-off run
+plots: $(VENV)/bin/pytest
+	$(VENV)/bin/python doc/plots.py build/signoff/vtia --transfer build/transfer/transfer.csv --out doc
 
 signoff: cosim layout
 	$(SIGNOFF) run $(CORE_CONFIG)

@@ -88,6 +88,33 @@ def span(times, start, stop):
     return [k for k, moment in enumerate(times) if start <= moment <= stop]
 
 
+def window_settle(record, t_open, t_close, level):
+    """Nanoseconds from the threshold crossing to the output within 2 % of its step."""
+    times = record["time"]
+    base = value_at(times, record["iph"], t_open - 3e-9)
+    middle = (base + level) / 2
+    rising = [t for t in crossings(times, record["iph"], middle, +1)
+              if t_open - 3e-9 < t < t_open + 3e-9]
+    if not rising:
+        raise RecordError("no pulse edge")
+    t_pulse = rising[0]
+    trip = [t for t in crossings(times, [o - v for o, v in zip(record["out"], record["vth"])], 0.0, -1)
+            if t > t_pulse - 1e-9]
+    if not trip or trip[0] > t_close:
+        raise RecordError("out never crosses the threshold")
+    t_trip = trip[0]
+    # an early pulse ends before the window does, so the step is read before its fall
+    falling = [t for t in crossings(times, record["iph"], middle, -1) if t > t_pulse]
+    t_end = min([t_close] + falling[:1])
+    t_final = t_end - 0.3e-9
+    final = value_at(times, record["out"], t_final)
+    start = value_at(times, record["out"], t_pulse - 0.3e-9)
+    band = SETTLE_BAND * abs(start - final)
+    outside = [times[k] for k in span(times, t_trip, t_final)
+               if abs(record["out"][k] - final) > band]
+    return ((outside[-1] if outside else t_trip) - t_trip) * 1e9
+
+
 def evaluate(record):
     times = record["time"]
     failures = []
@@ -163,30 +190,10 @@ def evaluate(record):
             residues.append(abs(value_at(times, record["out"], early) - before))
 
         if expected:
-            base = value_at(times, record["iph"], t_open - 3e-9)
-            middle = (base + level) / 2
-            rising = [t for t in crossings(times, record["iph"], middle, +1)
-                      if t_open - 3e-9 < t < t_open + 3e-9]
-            if not rising:
-                failures.append(f"{name}: no pulse edge")
-                continue
-            t_pulse = rising[0]
-            trip = [t for t in crossings(times, [o - v for o, v in zip(record["out"], record["vth"])], 0.0, -1)
-                    if t > t_pulse - 1e-9]
-            if not trip or trip[0] > t_close:
-                failures.append(f"{name}: out never crosses the threshold")
-                continue
-            t_trip = trip[0]
-            # an early pulse ends before the window does, so the step is read before its fall
-            falling = [t for t in crossings(times, record["iph"], middle, -1) if t > t_pulse]
-            t_end = min([t_close] + falling[:1])
-            t_final = t_end - 0.3e-9
-            final = value_at(times, record["out"], t_final)
-            start = value_at(times, record["out"], t_pulse - 0.3e-9)
-            band = SETTLE_BAND * abs(start - final)
-            outside = [times[k] for k in span(times, t_trip, t_final)
-                       if abs(record["out"][k] - final) > band]
-            settles.append(((outside[-1] if outside else t_trip) - t_trip) * 1e9)
+            try:
+                settles.append(window_settle(record, t_open, t_close, level))
+            except RecordError as miss:
+                failures.append(f"{name}: {miss}")
 
     if windows == 0:
         raise RecordError("no complete window after the light comes on")

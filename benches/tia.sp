@@ -20,6 +20,12 @@ meas ac bw_high when zt=z3db fall=last
 let bw_high_mhz = bw_high/1e6
 print high_dbohm bw_high_mhz peak_db
 
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+let zt_high_dbohm = db(v(out))
+wrdata response_high.dat zt_high_dbohm
+
 * high range: loop gain by double injection
 alter iph acmag=0
 alter vprobe acmag=1
@@ -48,6 +54,8 @@ alter iph acmag=1
 noise v(out) iph dec 20 1k 150meg
 let in_rms_na = inoise_total*1e9
 print in_rms_na
+setplot previous
+wrdata noise.dat inoise_spectrum
 
 * low range through the level shifter
 alterparam rsel=1
@@ -66,6 +74,8 @@ meas ac vsw1 find vsw at=1meg
 meas ac vleg1 find vleg at=1meg
 let ron_ratio = vsw1/vleg1
 print low_dbohm ron_ratio
+let zt_low_dbohm = db(v(out))
+wrdata response_low.dat zt_low_dbohm
 
 alter iph acmag=0
 alter vprobe acmag=1

@@ -1,6 +1,7 @@
 * core with its bias, threshold and static gates, for the small-signal benches
 
 .param rsel=0 code=4 search=0
+.param ipeak=10u rstep=0
 .param vcore={search*1.2+(1-search)*vdd} vswitch={search*3.3+(1-search)*vddio}
 
 xcore in ig out pg vbp vth set range gate en enh tg0 tg1 tg2 vdd vddio 0 vtia_core
@@ -22,7 +23,7 @@ vpre pre0 0 0
 rpre pre0 pre 1k
 vrfs rfs0 0 0
 rrfs rfs0 rfs 1k
-vrng range0 0 {rsel*vcore}
+vrng range0 0 dc {rsel*vcore} pulse({rsel*vcore} {max(rsel,rstep)*vcore} 6.5n 50p 50p 1 2)
 rrng range0 range 1k
 vt0 trim00 0 {vcore*(code-2*floor(code/2))}
 rt0 trim00 trim0 1k
@@ -32,7 +33,7 @@ vt2 trim20 0 {vcore*floor(code/4)}
 rt2 trim20 trim2 1k
 
 * photodiode and load
-iph 0 in dc 10u ac 1
+iph 0 in dc 10u ac 1 pulse(10u {ipeak} 5n 0.5n 0.5n 9.5n 1)
 cpd in 0 0.5p
 rpd in 0 100meg
 cload out 0 0.3p

@@ -42,5 +42,12 @@ let wake_ns = (t_woken-t_enable)*1e9
 meas tran out_at_100 find v(out) at=110.5n
 let residue_mv = (out_at_100-dark)*1e3
 print wake_ns residue_mv dark
+
+* precharge alone, before the release
+meas tran held avg v(out) from=60n to=74n
+let pre_error = abs(v(out)-held)
+meas tran t_held when pre_error=4m cross=last from=12n to=74n
+let precharge_ns = (t_held-t_enable)*1e9
+print precharge_ns held
 .endc
 .end

@@ -191,3 +191,45 @@ moment and the comparator drops set for 0.7 ns while the latch already holds the
 bench took that first fall as the release. The release is now read on the rising ramp only,
 which gives 25.8 mV at fast. In the channel the TIA holds out, and the latch holds the range
 through such a glitch, so no row depended on the figure.
+
+Model bench clock half a period off
+-----------------------------------
+
+The first model run at typ printed settle_err_pct = 115.9 (model 5.35 ns against 2.48 ns on
+the transistors). The model's testbench started its clock low, so its rising edges fell at
+5, 15 and 25 ns, while the channel decks' clock rises at 0, 10 and 20 ns and the window and
+the pulse sit on that grid. rel then rose 5 ns into the window and cleared the latch during
+the pulse, and the model switched back and forth. The clock now starts high, so that its
+rising edges match the decks, and the same model gave 2.44 ns against 2.48 ns.
+
+Low-range settling from overload
+--------------------------------
+
+The model first took the low range's settling after the switch from its dominant pole alone.
+From the output's floor near 8 mV, the 2.07 GHz pole of the low range at typ settles within
+2 % in 0.28 ns, and a second-order response with the damping of its 58 degree phase margin
+in 0.52 ns, while the transistors take 0.82 ns from the switch gate's midpoint. The
+difference is the input node, which a 1 mA pulse charges to about 0.96 V while out sits on
+its floor, and which has to discharge before out follows the low range. The model therefore
+carries the switch settling as a figure of its own, taken from a core bench that drives the
+range through its level shifter 1.5 ns into a 1 mA step, and uses the dominant pole only once
+that time has passed.
+
+Comparator bias as a planted fault
+----------------------------------
+
+A first choice of circuit slip for the model was the comparator's bias resistor drawn
+620 um long in place of 62 um. At typ it moved the comparator delay from 0.90 to 1.91 ns
+(threshold bench, extracted core), so the settling would stay near 3.5 ns at typ and close
+to the 5 ns limit at slow, too near to be caught at every run. The planted slip is the replica
+inverter's NMOS drawn 0.4 um wide in place of 4 um, which lifts vpre to 0.84 V at typ and the
+threshold depth to 0.56 V, both figures that the model takes from its block benches.
+
+Flow configuration
+------------------
+
+The flow's first synthesis stopped with "No rule to make target '//rtl/vtia_sequencer.sv'",
+because the stock flow defines DESIGN_DIR only after it has read the design's config.mk.
+The configuration now finds its own folder from DESIGN_CONFIG. The first bench entries
+carried no_corners = true, which signoff refuses, since the key takes the reason why no
+corner applies.

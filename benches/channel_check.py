@@ -1,5 +1,6 @@
 """Reads the channel bench record and prints ok, wake_ns, settle_ns and kick_pct."""
 
+import math
 import os
 import sys
 
@@ -34,7 +35,8 @@ class RecordError(Exception):
     pass
 
 
-def read_record(path):
+def read_record(path, columns=COLUMNS, unknown=()):
+    """Columns of a whitespace record by key; a column in unknown may read x or z (NaN)."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -44,20 +46,23 @@ def read_record(path):
         raise RecordError(f"{path} holds no data")
     header = lines[0]
     index = {}
-    for key, name in COLUMNS.items():
+    for key, name in columns.items():
         if name not in header:
             raise RecordError(f"column {name} is missing")
         index[key] = header.index(name)
-    record = {key: [] for key in COLUMNS}
+    record = {key: [] for key in columns}
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(header):
             raise RecordError(f"line {number} has {len(fields)} fields, not {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"line {number} is not numeric")
         for key, column in index.items():
-            record[key].append(values[column])
+            field = fields[column]
+            if key in unknown and field in ("x", "z"):
+                record[key].append(math.nan)
+                continue
+            try:
+                record[key].append(float(field))
+            except ValueError:
+                raise RecordError(f"line {number} is not numeric")
     times = record["time"]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise RecordError("time does not increase")

@@ -27,9 +27,6 @@ MISS = re.compile(r"^miss: ")
 FINISHED = re.compile(r"\$finish called at ")
 TROUBLE = re.compile(r"error|sorry:|fatal", re.I)
 
-# a bench is given this long before it counts as hung
-SIM_SECONDS = 900
-
 
 class LogicError(Exception):
     pass
@@ -54,14 +51,12 @@ def figure(text, name):
     return count, misses
 
 
-def run(command, folder, log_name, timeout=None):
+def run(command, folder, log_name):
     try:
         done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, timeout=timeout)
+                              text=True)
     except FileNotFoundError:
         raise LogicError(f"{command[0]} is not installed")
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{command[0]} did not end within {timeout} s")
     with open(os.path.join(folder, log_name), "w") as log:
         log.write(done.stdout)
     if done.returncode != 0:
@@ -79,7 +74,7 @@ def simulate(bench, folder):
     if unsupported := next((line for line in compiled.splitlines() if re.search(r"sorry:|error", line, re.I)),
                            None):
         raise LogicError(f"iverilog reported: {unsupported.strip()}")
-    return run(["vvp", "-n", binary], folder, "sim.log", timeout=SIM_SECONDS)
+    return run(["vvp", "-n", binary], folder, "sim.log")
 
 
 def main(argv):

@@ -105,32 +105,11 @@ def run_model(folder, parameters, levels, first, stop_ns, record):
 
 
 def read_model(path):
+    # the sequencer's outputs are unknown until its first clock edge with en low
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as problem:
-        raise BenchError(f"cannot read {path}: {problem.strerror}")
-    if len(lines) < 3:
-        raise BenchError(f"{path} holds no data")
-    header = lines[0]
-    missing = [name for name in MODEL_COLUMNS.values() if name not in header]
-    if missing:
-        raise BenchError(f"{path} has no column {missing[0]}")
-    record = {key: [] for key in MODEL_COLUMNS}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise BenchError(f"line {number} of {path} has {len(fields)} fields")
-        for key, name in MODEL_COLUMNS.items():
-            field = fields[header.index(name)]
-            # the sequencer's outputs are unknown until its first clock edge with en low
-            if key in LOGIC_COLUMNS and field in ("x", "z"):
-                record[key].append(math.nan)
-                continue
-            try:
-                record[key].append(float(field))
-            except ValueError:
-                raise BenchError(f"line {number} of {path} is not numeric")
-    return record
+        return channel_check.read_record(path, MODEL_COLUMNS, LOGIC_COLUMNS)
+    except channel_check.RecordError as problem:
+        raise BenchError(f"model record: {problem}")
 
 
 def frame_settle(record):

@@ -172,14 +172,37 @@ no longer simulated.
 Output wiring over its budget
 -----------------------------
 
-Extraction puts 97 fF on out (coupling included) against the 50 fF that the plan allows the
-wiring, while in carries 12 fF. About 55 fF lies in the source and drain straps of the two
-32-finger inverter devices, which couple to vss and to the header node vp, and 20 fF is
-coupling to x, most of it between the interleaved stripes of the range switch. Narrowing
-the out and x tracks of the hv region to 0.6 um, 1 um apart, took 4 fF off. Every row holds
-with it (high-range bandwidth 660 MHz and phase margin 74 degrees or more). Open, and listed
-in signoff/pending.
+Extraction put 97 fF on out against the 50 fF that the plan allows the wiring, while in
+carried 12 fF. The figure is the sum of every extracted capacitor with out on one side,
+coupling included, as layout/net_cap.py prints it. Most of it lay inside the two 32-finger
+inverter devices, where each drain column of metal1 ran 0.25 um from a source column over the
+whole finger, and 20 fF was coupling to x, between the stripes of the range switch and along
+the tracks. Three more attempts brought it to 48 fF.
 
+=======  ===============================================================  =======
+Attempt  Change                                                           out, fF
+=======  ===============================================================  =======
+1        hv out and x tracks 0.6 um wide and 1 um apart                   97
+2        staggered inverter contacts, drain comb, out on a track of its   60.2
+         own in the tia channel
+3        range switch metal2 on its top 30 %, comparator vdd along the    52.9
+         top edge, out 0.3 um wide past the switch
+4        short drain contacts, trim switch metal2 near its stubs, range   48.2
+         switch metal2 on its top 20 %, four cuts at the out corners
+=======  ===============================================================  =======
+
+The kit's generator contacts every column over the whole finger, so the layout script erases
+the metal outside a window of each inverter column. Source contacts keep one half of
+the finger, and drain contacts keep 1.1 um of the 4 um NMOS finger and 0.5 um of the 2 um PMOS
+finger on the other half. Each NMOS drain column is tied on metal3 to the PMOS drain above it,
+so the 2 mA bias stays in the comb and only the feedback current, up to 1 mA in pulses, runs
+on out. The out wires that carry all of it are 0.5 um wide or more, and the corners of the jog
+to the hv region have four cuts each, since the kit allows 2 mA/um on Metal2 to Metal5 and
+0.4 mA per via. The old straps met their metal4 through single cuts carrying the whole 2 mA.
+The uncontacted diffusion of the inverter and the longer metal1 runs in the switches add a
+series resistance that the capacitance-only extraction does not carry, and no bench measures
+it. Every row of the tia bench holds at cold and slow on the new extraction
+(high-range bandwidth 917 and 716 MHz, phase margin 73 and 76 degrees, low range 59 degrees).
 
 Hysteresis read on a glitch of set
 ----------------------------------
@@ -233,3 +256,23 @@ because the stock flow defines DESIGN_DIR only after it has read the design's co
 The configuration now finds its own folder from DESIGN_CONFIG. The first bench entries
 carried no_corners = true, which signoff refuses, since the key takes the reason why no
 corner applies.
+
+Current density in the core wiring
+----------------------------------
+
+The kit's process specification allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and
+0.4 mA per via cut, and the inverter draws up to 3.5 mA at the fast corner. The vdd and vp
+routes between the TIA and the header passed all of it through single via3 cuts and 1 um of
+metal4, the NMOS sources reached the vss rail through one via2, one via1 and a 0.85 um metal1
+spine, and the rails left metal1 with 1.9 mA of the inverter and comparator current on
+1.5 um. The routes now have 1.8 to 2 um of metal and 12 to 16 cuts a level, the NMOS sources
+have a metal2 route of their own, the rails are 2 um wide, and the comparator's 0.9 mA passes
+the 0.5 um metal1 of the hv guard ring on metal3. The in, x and mh tracks, which carry up to
+1 mA of feedback current, are 0.6 um wide, and hb has a metal4 strap beside it. Extraction
+then put 48.5 fF on out, and every row of the tia bench held at cold.
+
+Each rsil strip head has a single contact, rated at 0.3 mA. A 1 mA pulse runs through the
+R_H strip rha for the 2 to 3 ns before the range switch closes, and about 0.32 mA after it,
+so a train of 1 mA windows averages near 0.22 mA in it, and a train just below the threshold
+(0.37 mA for 10 ns in every 20 ns) 0.19 mA. These averages are hand figures from the
+transimpedances of the model bench, not a simulation, and the contacts are judged by them.

@@ -219,7 +219,9 @@ proc hv_region::draw {} {
     # header and range switch, 10 um fingers
     set row 8.0
     device xhdr sg13_hv_nmos 19.75 $row [concat $wide {w 10 l 0.45 nf 40}]
-    device xsw sg13_hv_nmos 42.0 $row [concat $wide {w 10 l 0.45 nf 8 topc 0}]
+    # metal2 only on the top fifth of the range switch stripes, where they meet the
+    # tracks, since the out and x stripes face each other over the whole finger
+    device xsw sg13_hv_nmos 42.0 $row [concat $wide {w 10 l 0.45 nf 8 topc 0 viasrc -20 viadrn -20}]
 
     # header sources to vp below, drains to vdd above
     for {set k 0} {$k <= 40} {incr k} {
@@ -257,7 +259,7 @@ proc hv_region::draw {} {
         touch $net $x
     }
 
-    # trim switches, 3 um fingers
+    # trim switches, 3 um fingers, metal2 only near the stubs below
     set row 23.1
     set x 3.0
     foreach {name fingers drain source} {
@@ -270,7 +272,7 @@ proc hv_region::draw {} {
     } {
         set span [expr {$fingers * 0.83 + 0.3}]
         device $name sg13_hv_nmos [expr {$x + $span / 2.0}] $row \
-            [concat $wide [list w 3 l 0.45 nf $fingers botc 0]]
+            [concat $wide [list w 3 l 0.45 nf $fingers botc 0 viasrc +30 viadrn +30]]
         for {set k 0} {$k <= $fingers} {incr k} {
             set net [expr {$k % 2 ? $source : $drain}]
             set xs [stripe $name $k]
@@ -463,10 +465,12 @@ proc hv_region::draw {} {
 
     # header straps and edge reach
     rect m3 0 3.4 [expr {[stripe xhdr 40] + 0.3}] 7.6
-    rect m3 0 8.4 $width 12.6
+    rect m3 0 8.4 [expr {[stripe xhdr 40] + 0.3}] 12.6
     foreach net {x zh0 zh1 zh2 zl0 zl1 zl2} {touch $net 0.15}
     touch out 0.15
-    touch out [expr {$width - 0.15}]
+
+    # out beyond the switch feeds only the comparator gate
+    hwire m3 [track_y out] [stripe xsw 7] $width 0.3
 
     # lv block above the ring, outside the thick oxide
     set lv_rail [expr {$ring_top + 2.0}]

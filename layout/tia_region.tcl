@@ -31,8 +31,10 @@ namespace eval tia_region {
         {h1_2 h0_6 h1_4 h0_12 zh2}
         {h0_4 l1_2 zl2}
         {x}
-        {l0_4 out}
+        {l0_4}
         {h0_8 zh0}
+        {}
+        {out}
     }
     variable bottom_tracks {
         {in}
@@ -97,7 +99,7 @@ proc tia_region::pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
-proc tia_region::device {name kind params} {
+proc tia_region::device {name kind params {finish {}}} {
     load $name -silent
     box 0 0 0 0
     set values [sg13g2::${kind}_defaults]
@@ -105,7 +107,28 @@ proc tia_region::device {name kind params} {
         dict set values $key $value
     }
     sg13g2::${kind}_draw $values
+    if {$finish ne ""} {
+        {*}$finish
+    }
     save $name
+}
+
+# metal kept only within a window of each column, with the source contacts on one
+# half and the drain contacts on the other, so that drain and source metal1 of
+# neighbouring columns no longer run side by side
+proc tia_region::stagger {reach windows} {
+    for {set column 0} {$column <= 32} {incr column} {
+        set x [expr {-8.16 + 0.51 * $column}]
+        foreach {layer source_window drain_window} $windows {
+            lassign [expr {$column % 2 ? $drain_window : $source_window}] low high
+            foreach {y1 y2} [list [expr {-$reach - 0.01}] $low $high [expr {$reach + 0.01}]] {
+                if {$y2 > $y1} {
+                    box [snap [expr {$x - 0.13}]]um [snap $y1]um [snap [expr {$x + 0.13}]]um [snap $y2]um
+                    erase $layer
+                }
+            }
+        }
+    }
 }
 
 proc tia_region::place {name x y} {
@@ -126,11 +149,15 @@ proc tia_region::draw_devices {} {
     device ${prefix}_rhigh rhigh {w 0.5 l 30.8 nx 5 bar 0 guard 1 doports 0
         res_diff_spacing 0.8 end_spacing 0.8}
 
-    # metal2 only on the half of each column that meets its strap, to keep out light
+    # inverter columns: vias on the half that meets the strap or the comb, and short
+    # drain contacts, since every drain column couples to the gates along its length
     device ${prefix}_mn sg13_lv_nmos {w 4 l 0.13 nf 32 guard 1 conn_gates 1 doports 0
-        viadrn +45 viasrc -45}
+        viadrn +45 viasrc -45} {stagger 1.93 {
+            metal1 {-1.93 0.17} {0.8 1.93}
+            metal2 {-1.93 0.17} {0.8 1.93}}}
     device ${prefix}_mp sg13_lv_pmos {w 2 l 0.13 nf 32 guard 1 conn_gates 1 doports 0
-        viadrn -45 viasrc +45}
+        viadrn -45 viasrc +45} {stagger 0.93 {
+            metal1 {0.0 0.93} {-0.93 -0.4}}}
     device ${prefix}_clamp sg13_lv_nmos {w 2 l 0.13 nf 2 guard 1 conn_gates 1 doports 0}
     device ${prefix}_enbn sg13_lv_nmos {w 0.5 l 0.13 nf 1 guard 1 viasrc 0 viadrn 0 doports 0}
     device ${prefix}_enbp sg13_lv_pmos {w 1 l 0.13 nf 1 guard 1 viasrc 0 viadrn 0 doports 0}
@@ -212,12 +239,47 @@ proc tia_region::draw_array {} {
             set right $right_edge
         }
         set y [track_y $side [dict get $track_of $side $net]]
-        rect metal3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+
+        # the main feedback tracks take up to 1 mA in pulses, so out is 0.5 um wide
+        # and in and mh grow by 0.3 um towards the array, where no other track runs
+        set low [expr {$y - 0.15}]
+        set high [expr {$y + 0.15}]
+        switch $net {
+            out {
+                set low [expr {$y - 0.25}]
+                set high [expr {$y + 0.25}]
+            }
+            in - mh {
+                if {$side eq "top"} {
+                    set low [expr {$y - 0.45}]
+                } else {
+                    set high [expr {$y + 0.45}]
+                }
+            }
+        }
+        rect metal3 $left $low $right $high
+
+        # x is widened past its second strip, where it takes the current of both
+        # and the track above is free
+        if {$net eq "x"} {
+            set left [expr {[tcl::mathfunc::max {*}$xs] - 0.2}]
+            rect metal3 $left $high $right [expr {$high + 0.3}]
+        }
         if {$net in $right_nets} {
             pin $net metal3 [expr {$right_edge - 0.6}] [expr {$y - 0.15}] $right_edge [expr {$y + 0.15}]
         }
     }
     pin in metal3 0 [expr {[track_y bottom 0] - 0.15}] 0.6 [expr {[track_y bottom 0] + 0.15}]
+
+    # hb has tracks on both sides, so a metal4 strap carries the main current beside it,
+    # with three cuts stacked on each strip's via
+    set xs [lsort -real $reach(bottom,hb)]
+    set y [track_y bottom [dict get $track_of bottom hb]]
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+    rect metal4 [expr {$first - 0.2}] [expr {$y - 0.25}] [expr {$last + 0.2}] [expr {$y + 0.25}]
+    rect via3 [expr {$first - 0.1}] [expr {$y - 0.1}] [expr {$first + 1.0}] [expr {$y + 0.1}]
+    rect via3 [expr {$last - 1.0}] [expr {$y - 0.1}] [expr {$last + 0.1}] [expr {$y + 0.1}]
 
     # tie ring to the vss rail at both lower corners
     foreach x [list [expr {$array_x - 18.89}] [expr {$array_x + 18.29}]] {
@@ -325,44 +387,44 @@ proc tia_region::draw_inverter {} {
     }
     rect via2 [expr {$bar_left + 0.1}] [expr {$ig_y - 0.1}] [expr {$bar_right - 0.1}] [expr {$ig_y + 0.1}]
 
-    # source and drain straps on metal3, sources on the even columns
-    set out_x [expr {$right_edge - 2.0}]
+    # sources on the even columns, strapped on metal3 over their own halves and wide
+    # enough at the right end for the whole inverter current
+    set first_column [expr {$nmos_x - 8.16}]
     set spine [expr {$nmos_x + 8.75}]
-    foreach y [list $nmos_y $pmos_y] half {1.75 0.8} inner {0.15 0.12} {
-        foreach sign {-1 1} {
-            set y1 [expr {$y + $sign * $inner}]
-            set y2 [expr {$y + $sign * $half}]
-            if {$y == $nmos_y && $sign < 0} {
-                set end [expr {$spine + 0.65}]
-            } elseif {$y == $pmos_y && $sign > 0} {
-                set end $right_edge
-            } else {
-                set end [expr {$out_x + 0.3}]
-            }
-            rect metal3 [expr {$nmos_x - 8.26}] [expr {min($y1, $y2)}] $end [expr {max($y1, $y2)}]
-            set first [expr {$end == $out_x + 0.3 ? 1 : 0}]
-            for {set column $first} {$column <= 32} {incr column 2} {
-                set x [expr {$nmos_x - 8.16 + 0.51 * $column}]
-                rect via2 [expr {$x - 0.1}] [expr {min($y1, $y2) + 0.1}] \
-                    [expr {$x + 0.1}] [expr {max($y1, $y2) - 0.1}]
-            }
-        }
+    set out_x [expr {$right_edge - 2.0}]
+    foreach y1 [list [expr {$nmos_y - 1.75}] [expr {$pmos_y + 0.2}]] \
+            y2 [list [expr {$nmos_y + 0.05}] [expr {$pmos_y + 2.2}]] \
+            end [list [expr {$spine + 0.87}] $right_edge] {
+        rect metal3 [expr {$first_column - 0.1}] $y1 $end $y2
     }
-    pin vp metal3 [expr {$right_edge - 0.6}] [expr {$pmos_y + 0.12}] $right_edge [expr {$pmos_y + 0.8}]
+    for {set column 0} {$column <= 32} {incr column 2} {
+        set x [expr {$first_column + 0.51 * $column}]
+        rect via2 [expr {$x - 0.1}] [expr {$nmos_y - 1.65}] [expr {$x + 0.1}] [expr {$nmos_y - 0.25}]
+        rect via2 [expr {$x - 0.1}] [expr {$pmos_y + 0.3}] [expr {$x + 0.1}] [expr {$pmos_y + 0.7}]
+    }
+    pin vp metal3 [expr {$right_edge - 0.6}] [expr {$pmos_y + 0.2}] $right_edge [expr {$pmos_y + 1.3}]
 
-    # drains down to the out track on metal4
-    set out_track [track_y top 6]
-    rect metal4 [expr {$out_x - 0.3}] [expr {$out_track - 0.2}] [expr {$out_x + 0.3}] [expr {$pmos_y - 0.26}]
-    via 3 $out_x $out_track
-    via 3 $out_x [expr {$nmos_y + 0.95}]
-    via 3 $out_x [expr {$pmos_y - 0.46}]
+    # each nmos drain column tied straight up to the pmos drain above it, so that the
+    # 2 mA bias stays in the comb and only the signal current reaches the out track
+    set comb_y [expr {($nmos_y + $pmos_y) / 2.0 + 0.5}]
+    for {set column 1} {$column < 32} {incr column 2} {
+        set x [expr {$first_column + 0.51 * $column}]
+        rect via2 [expr {$x - 0.1}] [expr {$nmos_y + 1.0}] [expr {$x + 0.1}] [expr {$nmos_y + 1.7}]
+        rect via2 [expr {$x - 0.1}] [expr {$pmos_y - 0.68}] [expr {$x + 0.1}] [expr {$pmos_y - 0.48}]
+        rect metal3 [expr {$x - 0.15}] [expr {$nmos_y + 0.95}] [expr {$x + 0.15}] [expr {$pmos_y - 0.43}]
+    }
+    rect metal3 [expr {$first_column + 0.36}] [expr {$comb_y - 0.3}] [expr {$out_x + 0.3}] [expr {$comb_y + 0.3}]
 
-    # nmos sources and ring to the vss spine on the right
+    # comb down to the out track
+    set out_track [track_y top 9]
+    rect metal3 [expr {$out_x - 0.3}] [expr {$out_track - 0.25}] [expr {$out_x + 0.3}] [expr {$comb_y + 0.3}]
+
+    # nmos ring to the vss rail on a metal1 spine, and the sources beside it on metal2
+    # through twelve cuts; the two stay apart up to the rail, since a link would load
+    # the narrow spine with a quarter of the inverter current
     rect metal1 $spine 1.0 [expr {$spine + 0.85}] [expr {$nmos_y + 2.67}]
-    set y [expr {$nmos_y - 0.95}]
-    via 2 [expr {$spine + 0.4}] $y
-    via 1 [expr {$spine + 0.4}] [expr {$y - 0.5}]
-    rect metal2 [expr {$spine + 0.2}] [expr {$y - 0.7}] [expr {$spine + 0.6}] [expr {$y + 0.2}]
+    rect via2 [expr {$spine - 0.2}] [expr {$nmos_y - 1.65}] [expr {$spine + 0.82}] [expr {$nmos_y - 0.05}]
+    rect metal2 [expr {$spine - 0.23}] 0 [expr {$spine + 1.55}] [expr {$nmos_y + 0.05}]
 
     # pmos ring to the vdd rail
     rect metal1 [expr {$nmos_x - 0.5}] [expr {$pmos_y + 1.51}] [expr {$nmos_x + 0.5}] 77.0
@@ -443,11 +505,12 @@ proc tia_region::draw_clamp {} {
 
 proc tia_region::draw_rails {} {
     variable right_edge
+    # 2 um, since metal1 takes about 43 % of the inverter and comparator current
     foreach name {vss vdd} y {0 76.5} {
-        rect metal1 0 $y $right_edge [expr {$y + 1.5}]
-        rect metal2 0 $y $right_edge [expr {$y + 1.5}]
-        rect via1 0.3 [expr {$y + 0.4}] [expr {$right_edge - 0.3}] [expr {$y + 1.1}]
-        pin $name metal2 0 $y $right_edge [expr {$y + 1.5}]
+        rect metal1 0 $y $right_edge [expr {$y + 2.0}]
+        rect metal2 0 $y $right_edge [expr {$y + 2.0}]
+        rect via1 0.3 [expr {$y + 0.3}] [expr {$right_edge - 0.3}] [expr {$y + 1.7}]
+        pin $name metal2 0 $y $right_edge [expr {$y + 2.0}]
     }
 }
 

@@ -29,6 +29,24 @@ proc core::stack {x y from to} {
     hv_region::stack $x $y $from $to
 }
 
+# a via array with landings 0.1 um past it on both metals
+proc core::cuts {level x1 y1 x2 y2} {
+    foreach layer [list m$level m[expr {$level + 1}]] {
+        rect $layer [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+    rect via$level $x1 $y1 $x2 $y2
+}
+
+# two by two cuts on every level from one metal to another, for corners up to 1.6 mA
+proc core::corner {x y from to} {
+    for {set level $from} {$level <= $to} {incr level} {
+        rect m$level [expr {$x - 0.36}] [expr {$y - 0.36}] [expr {$x + 0.36}] [expr {$y + 0.36}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect via$level [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    }
+}
+
 # m3 from the left pin to a track, m4 along it, m3 on to the right pin
 proc core::jog {left_x left_y track right_x right_y widths} {
     lassign $widths left_width width right_width
@@ -80,21 +98,45 @@ proc draw_vtia_core {} {
         zl0 43.7  78.8 {0.3 0.3 0.3}
         zh2 44.3  78.0 {0.3 0.3 0.3}
         zl2 44.9  80.4 {0.3 0.3 0.3}
-        x   45.5  75.6 {0.3 0.4 0.6}
-        out 46.1  74.2 {0.3 0.4 0.6}
+        x   45.65 75.6 {0.6 0.6 0.6}
+        out 47.9  74.2 {0.5 0.5 0.6}
         zh0 46.7  76.4 {0.3 0.3 0.3}
     } {
         set right_y [expr {$hy + [hv_region::track_y $net]}]
         core::jog 69.5 $left_y $track $hx $right_y $widths
     }
-    core::jog 69.5 57.46 72.6 $hx [expr {$hy + 5.5}] {0.6 1.0 1.0}
 
-    # vdd from the tia rail down to the header drain strap
-    core::rect m2 69.5 76.5 71.3 78.0
-    core::stack 70.8 77.25 2 4
-    core::vwire m4 70.8 30.5 77.25 1.0
-    core::stack 70.8 30.5 3 4
-    core::hwire m3 30.5 70.8 $hx 1.0
+    # out and x corners, since the feedback current reaches 1 mA
+    foreach {net track} {out 74.2 x 75.6} {
+        foreach y [list [expr {$hy + [hv_region::track_y $net]}] [expr {$net eq "out" ? 47.9 : 45.65}]] {
+            core::corner $track $y 3 4
+        }
+    }
+
+    # vp from the pmos source strap to the header sources, on the far side of the channel,
+    # where it crosses out only once. The inverter current reaches 3.5 mA at the fast
+    # corner, so vp and vdd take 1.75 um of metal and nine cuts on every level.
+    set vp_x 81.9
+    core::hwire m3 58.2 69.5 [expr {$vp_x + 0.9}] 2.0
+    core::cuts 3 [expr {$vp_x - 0.8}] 57.3 [expr {$vp_x + 0.8}] 59.1
+    core::vwire m4 $vp_x 24.5 59.2 1.8
+    core::cuts 3 [expr {$vp_x - 0.8}] 24.6 [expr {$vp_x + 0.8}] 26.4
+    core::hwire m3 25.5 [expr {$vp_x - 0.9}] $hx 2.0
+
+    # vdd from the tia rail down to the header drain strap, whose top array also passes
+    # the comparator current
+    core::rect m2 69.5 76.5 72.0 78.5
+    core::cuts 2 69.9 76.6 71.7 78.4
+    core::cuts 3 69.9 76.6 71.7 78.4
+    core::vwire m4 70.8 29.5 78.5 2.0
+    core::cuts 3 69.9 29.6 71.7 31.4
+    core::hwire m3 30.5 69.8 $hx 2.0
+
+    # vdd on to the comparator along the top edge, clear of out
+    set cmp_vdd [dict get $comparator_region::ports vdd]
+    core::vwire m4 70.8 77.25 $cmp_vdd 1.0
+    core::cuts 3 70.45 [expr {$cmp_vdd - 0.35}] 71.15 [expr {$cmp_vdd + 0.35}]
+    core::hwire m3 $cmp_vdd 70.8 $core::cmp_x 1.0
 
     # vss from the tia rail to the hv guard ring
     core::rect m2 69.5 0 82.1 1.5
@@ -102,16 +144,20 @@ proc draw_vtia_core {} {
     core::hwire m2 21.25 81.1 [expr {$hx + 1.5}] 0.5
     core::stack [expr {$hx + 1.25}] 21.25 1 2
 
+    # the comparator's vss passes the guard ring on metal3, since the ring's 0.5 um of
+    # metal1 is too narrow for the comparator's 0.9 mA at the fast corner
+    core::hwire m3 21.25 [expr {$hx + 0.25}] [expr {$hx + 61.1}] 0.6
+    core::rect via2 [expr {$hx + 0.35}] 21.15 [expr {$hx + 1.45}] 21.35
+    core::rect via2 [expr {$hx + 59.9}] 21.15 [expr {$hx + 61.0}] 21.35
+
     # hv to comparator: output, supplies
     set out_y [expr {$hy + [hv_region::track_y out]}]
-    core::jog $hv_right $out_y 147.2 $cx [dict get $cmp_ports out] {0.6 0.3 0.3}
-    core::jog $hv_right 30.5 145.6 $cx [dict get $cmp_ports vdd] {1.0 1.0 1.0}
-    core::stack [expr {$hx + 60.06}] 21.25 1 2
+    core::jog $hv_right $out_y 145.6 $cx [dict get $cmp_ports out] {0.3 0.3 0.3}
     core::hwire m2 21.25 [expr {$hx + 59.8}] 148.6 0.5
-    core::stack 148.6 21.25 2 4
+    core::corner 148.6 21.25 2 4
     set vss_y [dict get $cmp_ports vss]
     core::vwire m4 148.6 21.25 $vss_y 1.0
-    core::stack 148.6 $vss_y 3 4
+    core::cuts 3 148.25 [expr {$vss_y - 0.35}] 148.95 [expr {$vss_y + 0.35}]
     core::hwire m3 $vss_y 148.6 $cx 1.0
 
     # comparator threshold and set, to the top and bottom edges

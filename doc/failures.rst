@@ -276,3 +276,15 @@ R_H strip rha for the 2 to 3 ns before the range switch closes, and about 0.32 m
 so a train of 1 mA windows averages near 0.22 mA in it, and a train just below the threshold
 (0.37 mA for 10 ns in every 20 ns) 0.19 mA. These averages are hand figures from the
 transimpedances of the model bench, not a simulation, and the contacts are judged by them.
+
+Switch settling scaled for a full step
+--------------------------------------
+
+The model first took the time constant after the switch as T_SWITCH_SETTLE / ln 50, which
+brings a full step within 2 % in T_SWITCH_SETTLE. From the output's floor the distance to the
+low range's level is less than a step, and at slow, where that level lies lowest, the model
+settled 0.68 ns after the switch gate against 0.87 ns in the frame, and the model bench
+printed settle_err_pct = 4.53 (signoff run, whole). The time constant is now taken when the
+switch closes, from the distance that remains, so that the output is within 2 % of its step
+exactly T_SWITCH_SETTLE later, as the core bench measures it. Rerun on that run's figures,
+the model gave 0.46 % at slow and 3.9 % at cold.

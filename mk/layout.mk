@@ -21,3 +21,10 @@ build/gds/vtia_core.gds: $(LAYOUT_SOURCES) $(VENV)/bin/pytest
 .PHONY: layout-png
 layout-png: build/gds/vtia_core.gds
 	$(VENV)/bin/python layout/plot.py $< doc/vtia_core.png
+
+# wiring capacitance of out and in on the extracted core
+.PHONY: wiring
+wiring: build/gds/vtia_core.gds
+	$(SIGNOFF) extract $(CORE_CONFIG) vtia_core
+	$(VENV)/bin/python layout/net_cap.py build/extracted/vtia_core.spice out
+	$(VENV)/bin/python layout/net_cap.py build/extracted/vtia_core.spice in

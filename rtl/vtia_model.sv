@@ -10,21 +10,21 @@ module vtia_model #(
   parameter real V_BASE = 0.5396,
   parameter real V_PRE = 0.5484,
   parameter real V_HELD = 0.5432,
-  parameter real V_FLOOR = 0.0079,
+  parameter real V_FLOOR = 0.0078,
 
   // transimpedance and dominant pole of each range at the code CODE
-  parameter real ZT_HIGH = 976.3,
-  parameter real ZT_LOW = 313.1,
-  parameter real POLE_HIGH = 845.3e6,
-  parameter real POLE_LOW = 2065.7e6,
+  parameter real ZT_HIGH = 976.5,
+  parameter real ZT_LOW = 313.2,
+  parameter real POLE_HIGH = 888.8e6,
+  parameter real POLE_LOW = 2102.1e6,
   parameter integer CODE = 3,
-  parameter real TRIM_STEP = 0.087,
+  parameter real TRIM_STEP = 0.0631,
 
   // range switch
   parameter real DEPTH = 0.367,
-  parameter real T_DETECT = 1.02e-9,
+  parameter real T_DETECT = 1.07e-9,
   parameter real T_SHIFT = 0.63e-9,
-  parameter real T_SWITCH_SETTLE = 0.82e-9,
+  parameter real T_SWITCH_SETTLE = 0.81e-9,
 
   // wake-up
   parameter real T_PRECHARGE = 13.8e-9,
@@ -48,7 +48,6 @@ module vtia_model #(
   // time constants
   localparam real TAU_HIGH = 1.0 / (2.0 * PI * POLE_HIGH);
   localparam real TAU_LOW = 1.0 / (2.0 * PI * POLE_LOW);
-  localparam real TAU_SWITCH = T_SWITCH_SETTLE / $ln(1.0 / SETTLE_BAND);
   localparam real TAU_PRECHARGE = T_PRECHARGE / $ln(V_HELD / WAKE_BAND);
 
   real  scale;
@@ -56,6 +55,9 @@ module vtia_model #(
   real  tau;
   real  threshold;
   real  closed_at;
+  real  tau_switch;
+  real  low_level;
+  real  band;
   logic below;
   logic detected;
   logic gate;
@@ -79,19 +81,26 @@ module vtia_model #(
   // level shifter and hv switch
   always @(range) gate <= #(T_SHIFT * 1e12) range;
 
-  always @(posedge gate) closed_at = $realtime * 1e-12;
+  // out is within 2 % of its step T_SWITCH_SETTLE after the switch closes
+  always @(posedge gate) begin
+    closed_at = $realtime * 1e-12;
+    low_level = V_BASE - ZT_LOW * scale * (iin - I_BASE);
+    band = SETTLE_BAND * $abs(V_BASE - low_level);
+    if ($abs(low_level - out) > band) tau_switch = T_SWITCH_SETTLE / $ln($abs(low_level - out) / band);
+    else                              tau_switch = TAU_LOW;
+  end
 
   initial begin
     range = 1'b0;
     detected = 1'b0;
     gate = 1'b0;
     closed_at = 0.0;
+    tau_switch = TAU_LOW;
     out = 0.0;
   end
 
   // output: power-down, precharge, then the range in use; rfs restores a bias
   // that the model does not carry, so it has no effect here
-
   always #(STEP * 1e12) begin
     if (!en) begin
       out = 0.0;
@@ -101,7 +110,7 @@ module vtia_model #(
         tau = TAU_PRECHARGE;
       end else if (gate) begin
         target = V_BASE - ZT_LOW * scale * (iin - I_BASE);
-        tau = ($realtime * 1e-12 - closed_at < T_SWITCH_SETTLE) ? TAU_SWITCH : TAU_LOW;
+        tau = ($realtime * 1e-12 - closed_at < T_SWITCH_SETTLE) ? tau_switch : TAU_LOW;
       end else begin
         target = V_BASE - ZT_HIGH * scale * (iin - I_BASE);
         tau = TAU_HIGH;

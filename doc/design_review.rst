@@ -26,8 +26,8 @@ First review
        output side. Half of each network is tapped by the legs so that legs of a few times
        the network resistance give steps of 4 to 5 %. R_L is sized from Z_L with the loop
        gain.
-     - tia bench, rows zt_high and zt_low at all four corners. The code search is not built
-       yet and the bench holds the mid code, so slow and fast miss (see signoff/pending).
+     - tia bench with the trim search at 27 C, rows zt_high and zt_low at all four corners
+       on the extracted core; the code is printed (see also case S1).
    * - 2
      - A self-biased inverter at ss, 1.08 V and 0 C runs in weak inversion and loses its gm.
      - high
@@ -35,7 +35,7 @@ First review
        is DC-coupled. The precharge shorts the bias resistor.
      - tia bench at cold prints idd and the loop gain. The mirror reference is a resistor
        against a PMOS diode, so the inverter current still moves from 1.2 mA at cold to
-       2.9 mA at fast. That is recorded in doc/failures.rst.
+       2.9 mA at fast. That is recorded in Design failures.
    * - 3
      - In power-down the photocurrent lifts in and out into the junctions, and an lv power
        gate leaks most of the budget at ff and 85 C.
@@ -48,7 +48,9 @@ First review
        past the threshold crossing.
      - high
      - rel rises on the edge that closes a window and falls on the next falling edge.
-     - channel bench, pulses 1 ns early, on time and 1 ns late; rows settle and function.
+     - channel bench, pulses 1 ns early, on time and 1 ns late; rows settle and function;
+       the sequencer's testbench (sequencer_bench row), which catches the planted slip that
+       lets rel fall on the edge that opens the next window.
    * - 5
      - The level shifter at vdd 1.08 V against vddio 3.6 V flips slowly, and a vddio-first
        ramp can wake it with the hv gate high.
@@ -83,7 +85,7 @@ First review
        decodes the outputs so that the all-zero state is the power-down state. Every bridge
        has vdd levels, vdd/2 thresholds and 10 ps delays.
      - pd bench checks the hv gate, the latch and the header enable before it reports the
-       current; startup row.
+       current; startup row; the reset test in Icarus (sequencer_reset row).
    * - 9
      - Separate long transients at four corners, mismatch on channel-level decks and faults on
        long decks exceed the CI time.
@@ -96,8 +98,7 @@ First review
 One finding of the first review was rejected. It held that a configuration of kind models
 cannot judge the drawn core's DRC, LVS and extraction. The plan gives the drawn core a
 configuration of kind analog of its own, and the layout key of the models configuration puts
-the extracted netlist under every row, so no change was needed. Neither is built yet
-(core_layout in signoff/pending).
+the extracted netlist under every row, so no change was needed.
 
 Second review
 -------------
@@ -138,7 +139,7 @@ Second review
      - medium
      - The sequencer timing document numbers the edges and defines the window as the cycle in
        which win is high. The sequencer, the benches and the datasheet follow it.
-     - doc/timing.rst; channel bench drives win exactly as drawn there.
+     - Sequencer timing; channel bench drives win exactly as drawn there.
    * - 4
      - With en low the inverter PMOS leaks from vdd through out, R_H and the clamp without
        passing a footer.

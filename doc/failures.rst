@@ -86,9 +86,32 @@ The mirror reference is a resistor against a PMOS diode, so its current follows 
 diode voltage. The channel bench on the extracted core (signoff run, whole) printed a core
 supply current of 1.53 mA at slow, 1.44 mA at cold and 3.54 mA at fast, against 2.37 mA at
 typ. The first cut's schematic gave 1.46, 1.39, 3.34 and 2.26 mA. The stability, bandwidth,
-noise and settling rows still hold at every corner, and the quiescent row is held at typ
-only. Open: a reference that holds the inverter current near 2 mA at every corner, as the
-plan asks. It lies outside the drawn core and can be replaced without redrawing it.
+noise and settling rows hold at every corner, and the quiescent row is held at typ only.
+Three references were tried in the wake-up block against the plan's aim of about 2 mA at
+every corner, each with the tia bench on the extracted core at the four corners (current at
+the operating point, in mA, and high-range noise, in nA):
+
+=======  ===============================================  =========================  ===================
+Attempt  Reference                                        typ / slow / cold / fast   noise, typ to fast
+=======  ===============================================  =========================  ===================
+0        4 kohm rppd against the diode (kept)             2.38 / 1.53 / 1.45 / 3.56  67.7 to 71.1
+1        beta multiplier, 1.6 kohm rppd                   2.31 / 1.81 / 1.78 / 2.98  78.1 to 88.5
+2        threshold-referenced loop, cascoded mirror       2.13 / 1.72 / 1.77 / 2.67  74.0 to 82.8
+3        as 2, with its resistor and cascode off in       2.12 / 1.71 / 1.75 / 2.66  74.1 to 82.8
+         power-down
+=======  ===============================================  =========================  ===================
+
+The beta multiplier follows 1/R and keeps the 10 % spread of rppd. The threshold-referenced
+loop holds its own current within 15.0 to 16.2 uA, and what spread remains is the inverter's,
+whose PMOS sees vdd on its drain while the diode does not: with an ideal 125 uA into the
+diode the tia bench's netlist draws 2.06 mA at cold and 2.90 mA at fast. Every high-impedance
+reference also loses the 4 kohm shunt across the bias diode, so the diode's noise reaches the
+inverter's gate below the 0.3 MHz corner of the coupling network, and the high-range noise
+rises by about 11 nA at every corner (73.7 nA at typ even with an ideal source). Attempt 3 also
+raised the power-down current from 0.62 to 0.87 uA and the precharge time at slow from 21.6 to
+about 35 ns. The resistor reference is kept, because the quiescent row is met at typ, every
+other row holds at every corner, and the noise row keeps 19 nA of margin instead of 7 nA. The
+plan's aim stays open in signoff/pending with the best figure of the three attempts.
 
 Noise stretch goal at typ
 -------------------------
@@ -286,5 +309,5 @@ low range's level is less than a step, and at slow, where that level lies lowest
 settled 0.68 ns after the switch gate against 0.87 ns in the frame, and the model bench
 printed settle_err_pct = 4.53 (signoff run, whole). The time constant is now taken when the
 switch closes, from the distance that remains, so that the output is within 2 % of its step
-exactly T_SWITCH_SETTLE later, as the core bench measures it. Rerun on that run's figures,
-the model gave 0.46 % at slow and 3.9 % at cold.
+exactly T_SWITCH_SETTLE later, as the core bench measures it. The next whole run printed
+0.46 % at slow and 3.91 % at cold.

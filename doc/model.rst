@@ -1,0 +1,138 @@
+Real-number model
+=================
+
+The model (``vtia_model`` in rtl/vtia_model.sv) is a SystemVerilog view of the channel in
+which the output is a real voltage and the photodiode current a real input. It has the
+channel's pins, less the supplies, and runs with the sequencer in the loop. It carries the
+transimpedance and dominant pole of each range, the range switch as a delay followed by the
+low range's settling, the threshold as a depth below the precharge level, and the wake-up
+from the precharge. Every figure is taken from block simulations at one corner, and the
+defaults are those of the typ corner.
+
+Ports
+-----
+
+==========  =========  ===========================================================
+Port        Direction  Function
+==========  =========  ===========================================================
+iin         input      photodiode current into the pin, A (real)
+out         output     channel output, V (real)
+en          input      enable, low is power-down
+pre         input      precharge, from the sequencer
+rel         input      range latch release, from the sequencer
+rfs         input      bias refresh, from the sequencer; it has no effect in the model
+trim[2:0]   input      transimpedance trim code
+range       output     range latch, 1 for the low range
+==========  =========  ===========================================================
+
+Equations
+---------
+
+In the range r (high or low), with the trim code n and the output limited to the range from
+V_FLOOR to VDD, the output follows a single pole:
+
+::
+
+    tau_r * d(out)/dt = V_BASE - Z_r * s(n) * (iin - I_BASE) - out
+    tau_r = 1 / (2 pi f_r)
+    s(n)  = (1 + k * CODE) / (1 + k * n)
+
+Z_r and f_r are the transimpedance at 1 MHz and the -3 dB frequency of the range at the code
+CODE, and k is the conductance that each code adds, relative to the network at code 0. The
+comparator and the latch set ``range`` a time T_DETECT after ``out`` falls below
+V_PRE - DEPTH, unless ``rel`` is high or ``en`` low, which always win. The range switch
+closes T_SHIFT after ``range`` rises and opens T_SHIFT after it falls. For T_SWITCH_SETTLE
+after the switch closes, the output approaches the low range's level with the time constant
+that brings it within 2 % of its step (from V_BASE) in exactly that time, from wherever it
+stands when the switch closes, and the low range's own pole takes over after that. The time covers the discharge of the input
+node, which a 1 mA pulse drives to about 0.96 V while the output sits on its floor.
+
+While ``pre`` is high the output approaches the precharged level V_HELD with the time
+constant T_PRECHARGE / ln(V_HELD / 4 mV), so that it lies within 4 mV of it T_PRECHARGE after
+the rise of ``en``. With ``en`` low the output is 0 V and the latch is clear.
+
+Figures and their benches
+-------------------------
+
+The model bench (``model``, a command bench of signoff/vtia.toml, benches/model.py) runs
+three block decks through the corner's header and netlist, with the extracted core, and
+passes their figures to the model as parameters.
+
+================  ============  ==========================================================
+Parameter         Deck          Measurement
+================  ============  ==========================================================
+CODE, k           model_core    trim search at 27 C, 1.2 V and 3.3 V, the same as the tia
+                                bench; k from the high range at codes 0 and 7
+V_BASE, V_PRE     model_core    out and vpre at the operating point, 10 uA base
+Z_r, f_r          model_core    AC transimpedance at 1 MHz and its -3 dB frequency, range
+                                held through the level shifter
+V_FLOOR           model_core    lowest out under a 1 mA step in the high range
+T_SHIFT           model_core    range to the switch gate at half of vddio
+T_SWITCH_SETTLE   model_core    switch gate at half of vddio to out within 2 % of its step,
+                                range driven 1.5 ns into a 1 mA step
+DEPTH             threshold     vpre minus out where the latch sets, on a slow ramp
+T_DETECT          threshold     comparator and latch delays on a 1 V/ns step through vth
+T_PRECHARGE       wake          en to out within 4 mV of its precharged level
+V_HELD            wake          out during the precharge
+================  ============  ==========================================================
+
+The bench then runs one frame in the model under Icarus and on the transistors in
+ngspice (benches/frame.sp: the channel with the sequencer through d_cosim, wake-up, then a
+1 mA pulse on time in the window that opens at 100 ns). Both records are read by the channel
+bench's own settling measure, from the threshold crossing to the output within 2 % of its
+step, and the bench prints the difference of the two settling times over the transistors'
+own as settle_err_pct.
+
+Agreement
+---------
+
+The last whole sign-off run (``signoff run signoff/vtia.toml``, 2026-12-24) gave these
+figures, with the transistor frame on the extracted core.
+
+==========================  ========  ========  ========  ========
+Figure                      typ       slow      cold      fast
+==========================  ========  ========  ========  ========
+CODE                        3         6         6         1
+Z_high, ohm                 976.5     1137.2    880.3     877.9
+Z_low, ohm                  313.2     362.0     274.2     283.7
+f_high, MHz                 889       713       914       1111
+f_low, MHz                  2102      1626      1919      2573
+DEPTH, V                    0.367     0.366     0.393     0.357
+T_DETECT, ns                1.07      1.55      1.49      0.79
+T_SHIFT, ns                 0.63      1.03      0.94      0.45
+T_SWITCH_SETTLE, ns         0.81      0.86      0.75      0.66
+T_PRECHARGE, ns             13.8      21.6      28.3      8.7
+settling, model, ns         2.498     3.424     3.166     1.887
+settling, transistors, ns   2.475     3.408     3.047     1.874
+settle_err_pct              0.93      0.46      3.91      0.65
+==========================  ========  ========  ========  ========
+
+In the frame the comparator and latch set the range 1.03, 1.48, 1.33 and 0.78 ns after the
+threshold crossing (typ, slow, cold, fast), where T_DETECT, taken on a 1 V/ns step through
+vth, is 1.07, 1.55, 1.49 and 0.79 ns, since the output of the frame falls faster and further
+than the step. That makes the model 0.12 ns late at cold, the largest error of the four.
+
+Transfer curve
+--------------
+
+``make transfer`` runs the model bench's block decks at each corner and then the model alone
+over 81 window levels from 10 uA to 1 mA, spaced evenly on a log scale, with the sequencer in
+the loop. The host's reading is taken at the window-closing edge as the output's step below
+its level before the window, divided by the nominal transimpedance (1000 ohm or 316.2 ohm)
+of the range that ``rng`` shows. Its last run, on 2026-12-24, gave the following.
+
+======  =====  =================  ======================  ======================
+Corner  Code   Range changes at   Largest error, high     Largest error, low
+======  =====  =================  ======================  ======================
+typ     3      398 uA             2.3 %                   0.9 %
+slow    6      335 uA             13.3 %                  14.3 %
+cold    6      473 uA             11.7 %                  13.1 %
+fast    1      422 uA             11.9 %                  10.2 %
+======  =====  =================  ======================  ======================
+
+The error is the transimpedance's own offset from its nominal value at the corner, since the
+model is linear in each range. The trim is set at 27 C, so at slow (85 C) and cold (0 C) the
+reading carries the rsil temperature coefficient, and at fast its remaining process spread.
+A host that needs a better reading calibrates the gain of each range at its temperature. The
+range changes between 335 and 473 uA, so that every window up to 200 uA is read in the high
+range and every window from 500 uA in the low range. No level failed to read.

@@ -29,26 +29,28 @@ The core runs from 1.08 to 1.32 V, the switch drivers from 3.0 to 3.6 V, over 0 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/vtia.toml`, run whole on this tree on
-2026-12-24. The drawn core (vtia_core: the TIA, both feedback networks, the range switch with
-its level shifter and the comparator) is simulated from its extracted netlist. The wake-up
-block, divider, latch and the static level shifters are simulated from their schematics, and
-the sequencer runs in the transient through d_cosim. The noise figure is an estimate from
-`.noise` on the extracted core, because ngspice has no periodic noise analysis. Limits are the
-specification's, except the last five rows, which are the project's own rows for cases of the
-design reviews. Rows marked open stand in signoff/pending with their reason.
+Every figure below comes from one `make signoff` (`signoff run signoff/core.toml`, then
+`signoff run signoff/vtia.toml`), run whole on this tree on 2026-12-24, where both end in
+SIGNOFF PASS. The drawn core (vtia_core: the TIA, both feedback networks, the range switch
+with its level shifter and the comparator) is simulated from its extracted netlist. The
+wake-up block, divider, latch and the static level shifters are simulated from their
+schematics, and the sequencer runs in the transient through d_cosim. The noise figure is an
+estimate from `.noise` on the extracted core, because ngspice has no periodic noise analysis.
+Limits are the specification's, except the four rows before the model's, which are the
+project's own rows for cases of the design reviews. The datasheet (vestrange-tia datasheet, in doc/) gives
+the same figures as a reference manual, with its curves.
 
 | Figure (bench, netlist) | Limit | typ | slow | cold | fast | Status |
 |---|---|---|---|---|---|---|
 | trim code found at 27 C, 1.2 V and 3.3 V (tia, extracted) | printed | 3 | 6 | 6 | 1 | |
-| high-range transimpedance, dBOhm (tia, extracted) | 58 to 62 | 59.79 | 61.11 | 58.89 | 58.87 | met |
-| low-range transimpedance, dBOhm (tia, extracted) | 48 to 52 | 49.91 | 51.17 | 48.76 | 49.05 | met |
-| high-range bandwidth, MHz (tia, extracted) | at least 150 | 845 | 671 | 864 | 1051 | met |
-| high-range phase margin, deg (tia, extracted) | at least 60 | 76.7 | 76.8 | 73.8 | 77.2 | met |
-| low-range phase margin, deg (tia, extracted) | at least 45 | 58.5 | 59.1 | 59.1 | 59.3 | met |
+| high-range transimpedance, dBOhm (tia, extracted) | 58 to 62 | 59.79 | 61.12 | 58.89 | 58.87 | met |
+| low-range transimpedance, dBOhm (tia, extracted) | 48 to 52 | 49.92 | 51.17 | 48.76 | 49.06 | met |
+| high-range bandwidth, MHz (tia, extracted) | at least 150 | 889 | 713 | 914 | 1111 | met |
+| high-range phase margin, deg (tia, extracted) | at least 60 | 76.2 | 76.2 | 73.3 | 76.4 | met |
+| low-range phase margin, deg (tia, extracted) | at least 45 | 58.6 | 59.3 | 59.2 | 59.5 | met |
 | switch on-resistance over R_L (tia, extracted) | at most 0.1 | 0.038 | 0.046 | 0.038 | 0.033 | met |
 | input noise 1 kHz to 150 MHz, nA rms, from .noise (tia, extracted) | at most 90 | 67.7 | 65.5 | 69.5 | 71.1 | met |
-| settling to 2 % after the threshold crossing, ns (channel, extracted core) | at most 5 | 2.48 | 3.41 | 3.05 | 1.89 | met |
+| settling to 2 % after the threshold crossing, ns (channel, extracted core) | at most 5 | 2.48 | 3.40 | 3.04 | 1.87 | met |
 | wake-up from en to settled output, ns (channel, extracted core) | at most 100 | 79.6 | 79.6 | 79.6 | 79.6 | met |
 | function, windows of 0 to 1000 uA (channel, extracted core) | 1 | 1 | 1 | 1 | 1 | met |
 | quiescent core current, mA (channel, extracted core) | at most 3 at typ | 2.37 | 1.53 | 1.44 | 3.54 | met at typ |
@@ -57,37 +59,77 @@ design reviews. Rows marked open stand in signoff/pending with their reason.
 | threshold depth over 10 mismatch samples, V (threshold, extracted core) | at most 0.45 | 0.360 to 0.376 | | | | met |
 | power-down current, both rails, uA (pd, extracted core, fast at 85 C) | at most 2 | | | | 0.62 | met |
 | start-up in both supply orders (startup, extracted core) | 1 | 1 | 1 | 1 | 1 | met |
-| output shift after 0.6 us of 1 mA windows, mV (train, extracted core) | at most 4 | 0.62 | 1.45 | 0.85 | 0.23 | met |
+| output shift after 0.6 us of 1 mA windows, mV (train, extracted core) | at most 4 | 0.62 | 1.46 | 0.85 | 0.23 | met |
 | gap-level error about 100 ns after waking under 1 mA windows, mV (wake_train, extracted core) | at most 4 | 0.17 | 1.21 | 0.93 | 0.00 | met |
-| range-return kick where a pulse 1 ns early would start, % of a 200 uA step (channel, extracted core) | at most 2 | 0.85 | 0.73 | 0.80 | 0.37 | met |
-| wake-up of the core over 10 mismatch samples, ns (wake, extracted core) | at most 100 | 65.17 to 65.19 | | | | met |
+| range-return kick where a pulse 1 ns early would start, % of a 200 uA step (channel, extracted core) | at most 2 | 0.86 | 0.74 | 0.80 | 0.38 | met |
+| wake-up of the core over 10 mismatch samples, ns (wake, extracted core) | at most 100 | 65.16 to 65.18 | | | | met |
+| settling of the model against the transistors, % (model, model and extracted core) | at most 15 | 0.93 | 0.46 | 3.91 | 0.65 | met |
+| failures of the sequencer's testbench around the model (sequencer, RTL and model) | 0 | 0 | | | | met |
+| outputs unknown after reset, Icarus (reset, RTL) | 0 | 0 | | | | met |
+| worst setup slack at the slow library corner, 5 % derate, ns (flow, routed) | at least 0 | 0.404 | | | | met |
+| worst hold slack at the fast library corner, 5 % derate, ns (flow, routed) | at least 0 | 0.107 | | | | met |
+| violations left by detailed routing (flow, routed) | 0 | 0 | | | | met |
 
 Stretch goals: the bandwidth exceeds 300 MHz at every corner. The noise at typ is 67.7 nA
 against the 65 nA stretch goal, which is missed. The corners are typ (tt, 1.2 V, 3.3 V,
 27 C), slow (ss, 1.08 V, 3.0 V, 85 C, wcs passives), cold (ss, 1.08 V, 3.6 V, 0 C, wcs
-passives) and fast (ff, 1.32 V, 3.6 V, 0 C, bcs passives). The real-number model, the
-sequencer's own bench, its reset test and its flow run are not built yet, so their rows are
-open. A planted slip in a schematic block, the divider's lower leg drawn a tenth of its
-length, is caught by the threshold row. That run took 18.5 minutes on 8 cores, of which the longest single run was the
-wake-under-train deck at cold (11 minutes, run beside the others). The same deck at slow took
-12 minutes when timed on its own with `signoff sim`, beside six crossing runs.
+passives) and fast (ff, 1.32 V, 3.6 V, 0 C, bcs passives). The logic and flow rows are held
+at typ alone: the testbench and the reset test take no process corner, and the flow script
+times the slow and fast Liberty of sg13g2_stdcell itself. Three planted slips are caught: the
+divider's lower leg drawn a tenth of its length and the replica inverter's NMOS drawn a tenth
+of its width, both by the threshold row, and rel falling on the edge that opens the next
+window, by the sequencer's testbench. The replica slip moves the precharge level and the
+threshold depth that the model takes from its block benches. The core configuration carries
+three layout slips of its own (below). That run took 21.5 minutes on 8 cores, with the four transfer runs of the model beside it
+for its first five minutes.
+
+### The model and the logic
+
+The real-number model (rtl/vtia_model.sv, described in Real-number model) carries the
+transimpedance and dominant pole of each range, the range switch as the comparator, latch
+and shifter delay followed by the low range's settling, the threshold depth below the
+precharge level and the precharge time. The model bench (benches/model.py) takes every one
+of these figures from block decks run at the same corner through the corner's header and
+netlist, runs one frame in the model under Icarus with the sequencer in the loop, runs the
+same frame on the transistors, and prints the difference of the two settling times over the
+transistors' own. `make transfer` runs the model over 81 window levels from 10 uA to 1 mA at
+the four corners. The range changes between 335 and 473 uA, and the reading with the nominal
+gains is off by the corner's own transimpedance error, 2.3 % in the high range at typ and up
+to 14.3 % at slow (Real-number model, section Transfer curve, run of 2026-12-24).
+
+The sequencer's testbench (benches/sequencer_tb.sv) runs 1000 frames from a fixed seed
+around the sequencer and the model, with window levels from 0 to 1 mA, pulses on time or
+1 ns early or late, and 33 wake-ups with en rising in either cycle of the frame, and checks
+pre, rel, rfs, rdy and rng at their numbered edges of Sequencer timing. The reset test
+(benches/reset_tb.sv) runs the sequencer alone in Icarus, with en low and every other input
+at X, 0 and 1, the clock running or stopped, and counts every output left at X or Z. The
+flow script (flow/run.py) takes the sequencer through the stock OpenROAD-flow-scripts flow on
+ihp-sg13g2, repairing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, and times
+the routed layout with one Liberty at a time, its SPEF and a 5 % derate. The constraints time
+the range capture at the window-closing edge against the latch clear by rel as a hold path,
+with no credit for the loop beyond the clock's arrival at the gap register. The flow's own
+`make lvs` target is left out, because it fails as installed, so the sequencer's layout is
+not compared with its netlist here.
 
 ### The drawn core
 
 `signoff run signoff/core.toml` passes: zero errors in the kit's KLayout deck, an LVS match,
-the core bench's bandwidth row (678 to 1182 MHz with trim code 4) and its three planted layout
+the core bench's bandwidth row (724 to 1265 MHz with trim code 4) and its three planted layout
 faults. The core measures 207 x 106 um (22,001 um2 by the LVS item) and holds 70
 MOS, 59 resistors and two MIM capacitors. Magic extracts the MOS as 250 devices, one a
-finger. Extraction puts 12 fF on in and 97 fF on out, coupling included. The out figure is over the 50 fF that the plan allows the wiring, and is
-listed in signoff/pending. The project's own rule check (`make rules`) reads LU.b as 11.3 um
-at most from a substrate tie and finds no wide-metal spacing fault.
+finger. Extraction puts 12.8 fF on in and 48.5 fF on out, coupling included (`make wiring`,
+layout/net_cap.py), within the 50 fF that the plan allows each. The supply and feedback wiring
+carries the inverter's 3.5 mA at fast within the kit's current densities for metal and vias
+(Design failures, section Current density in the core wiring). The project's own rule
+check (`make rules`) reads LU.b as 11.3 um at most from a substrate tie and finds no
+wide-metal spacing fault.
 
 ![vtia_core, drawn by layout/vtia_core.tcl](doc/vtia_core.png)
 
 The picture is made by `make layout-png` (layout/plot.py) from the GDS that `make layout`
 writes into build/. Results at the crossing corners, and the shifter bench at the four
-corners, are in doc/crossings.rst. The last result of the sequencer's co-simulation deck is
-in doc/timing.rst.
+corners, are in Crossing corners. The last result of the sequencer's co-simulation deck is
+in Sequencer timing, section Co-simulation check.
 
 ## Pins
 
@@ -105,17 +147,18 @@ in doc/timing.rst.
 | vddio | supply | 3.0 to 3.6 V | switch drivers |
 | vss | supply | 0 V | ground |
 
-The sequencer timing, with numbered clock edges, is in doc/timing.rst.
+The sequencer timing, with numbered clock edges, is in Sequencer timing.
 
 ## Tools
 
 The project needs the `signoff` command, the machine's tested sign-off tool, with ngspice 45,
-Verilator, Icarus Verilog, Yosys, Magic, KLayout and the ihp-sg13g2 kit under `PDK_ROOT`. Only
-a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has
-every failure on the list in signoff/pending. Python 3 runs the channel record check, the
-trim-search runner, the GDS marker step and the rule check. Their tests use pytest, and the
-rule check and the marker step use the klayout module from PyPI, both of which the test
-command installs into build/venv.
+Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`,
+Magic, Netgen, KLayout and the ihp-sg13g2 kit under `PDK_ROOT`. Only a run whose last line
+reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the
+list in signoff/pending. Python 3 runs the channel record check, the trim-search runner, the
+model bench, the logic runner, the flow script, the GDS marker step and the rule check.
+Their tests use pytest, the rule check and the marker step use the klayout module and the
+plot script uses matplotlib, all from PyPI, which the test command installs into build/venv.
 
 ## Use
 
@@ -125,19 +168,26 @@ From a fresh clone:
     make test       # own tests, own rule check, then signoff/core.toml and signoff/vtia.toml, then the open items
 
 `.ci/run` installs what is missing and calls `make test`. `make tia` runs the small-signal
-bench at typ. `make layout` draws the core into build/gds, `make rules` measures LU.b and the
-wide-metal spacing rules on it, `make crossings` runs the tia, threshold and shifter benches
-at the four crossing corners, `make shifter` runs the shifter bench at the four corners and
-`make sequencer-cosim` the sequencer's co-simulation deck at typ. The last three use
-benches/design.toml, which adds the crossing corners and the design benches to the sign-off
-configuration and is not run by CI.
+bench at typ. `make layout` draws the core into build/gds, `make wiring` prints the extracted
+wiring capacitance of out and in, and `make rules` measures LU.b and the wide-metal spacing
+rules on the core. `make crossings` runs the tia, threshold and shifter benches at the four
+crossing corners, `make shifter` runs the shifter bench at the four corners and
+`make sequencer-cosim` the sequencer's co-simulation deck at typ. `make model` runs the model
+bench at typ, and `make transfer` runs the model over window levels from 10 uA to 1 mA at the
+four corners and writes build/transfer/transfer.csv (typ) beside one record for each corner.
+`make sequencer-bench`, `make reset-test` and `make flow` run the sequencer's testbench, its
+reset test and its flow into build/. `make plots` draws the datasheet's curves into doc/ from
+a whole sign-off run and the transfer record. The crossing, shifter, co-simulation and
+transfer targets use benches/design.toml, which adds the crossing corners and the design
+benches to the sign-off configuration and is not run by CI.
 
 | Path | Contents |
 |---|---|
 | cells/ | vtia_tia, vtia_switch, vtia_shifter, vtia_comparator, vtia_divider, vtia_latch, vtia_wakeup, and vtia_core and vtia_channel, which only instance them. The trim legs of vtia_tia are typed out by cells/tia_strips.py; every other line is hand-written |
 | layout/ | the Magic script of the core (vtia_core.tcl) and its three regions, the marker step, the rule check and the picture script |
-| rtl/ | the sequencer and its co-simulation top |
-| benches/ | tia, channel, threshold, wake, pd, startup, train, wake_train and core decks, the trim search, the command-bench runner, the channel record check, the shifter and sequencer design decks |
+| rtl/ | the sequencer, its co-simulation top and the real-number model of the channel |
+| benches/ | tia, channel, threshold, wake, pd, startup, train, wake_train and core decks, the trim search, the command-bench runner, the channel record check, the model bench with its block and frame decks and its testbench, the sequencer's testbench and reset test with their runner, the shifter and sequencer design decks |
+| flow/ | the flow script of the sequencer, its configuration, constraints and timing session |
 | signoff/ | the configurations, the locked limits and the open items |
-| tests/ | tests of the record check and the rule check, their cases, planted faults |
-| doc/ | design review, design failures, crossings, sequencer timing, the layout picture |
+| tests/ | tests of the record check, the rule check, the model bench, the logic runner, the flow script and the plot script, their cases, planted faults |
+| doc/ | datasheet, design review, design failures, crossings, sequencer timing, the model, the curves and the layout picture |

@@ -81,7 +81,8 @@ of its width, both by the threshold row, and rel falling on the edge that opens 
 window, by the sequencer's testbench. The replica slip moves the precharge level and the
 threshold depth that the model takes from its block benches. The core configuration carries
 three layout slips of its own (below). That run took 21.5 minutes on 8 cores, with the four transfer runs of the model beside it
-for its first five minutes.
+for its first five minutes, and a clean clone's `.ci/run`, with an empty HOME, took 22.7
+minutes from the first install to the last verdict.
 
 ### The model and the logic
 

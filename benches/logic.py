@@ -64,17 +64,18 @@ def run(command, folder, log_name):
     return done.stdout
 
 
-def simulate(bench, folder):
+def simulate(bench, folder, options=(), plusargs=()):
+    """Compiles a bench (top and sources) with Icarus and runs it; options go to iverilog."""
     binary = os.path.join(folder, f"{bench['top']}.vvp")
     if os.path.exists(binary):
         os.remove(binary)
     sources = [os.path.join(ROOT, source) for source in bench["sources"]]
-    compiled = run(["iverilog", "-g2012", "-Wall", "-s", bench["top"], "-o", binary] + sources,
+    compiled = run(["iverilog", "-g2012", "-Wall", "-s", bench["top"], "-o", binary, *options] + sources,
                    folder, "compile.log")
     if unsupported := next((line for line in compiled.splitlines() if re.search(r"sorry:|error", line, re.I)),
                            None):
         raise LogicError(f"iverilog reported: {unsupported.strip()}")
-    return run(["vvp", "-n", binary], folder, "sim.log")
+    return run(["vvp", "-n", binary, *plusargs], folder, "sim.log")
 
 
 def main(argv):

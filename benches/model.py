@@ -9,19 +9,19 @@ and writes the transfer curve and the reading error into CSV.
 import math
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import channel_check  # noqa: E402
+import logic  # noqa: E402
 import trimmed  # noqa: E402
 from trimmed import ROOT, BenchError  # noqa: E402
 
 FIGURE = re.compile(r"^([a-z_]+) = ([-+0-9.eE]+)\s*$", re.M)
 FRAME_WINDOW = 5
 FRAME_STOP_NS = 116
-MODEL_SOURCES = ["benches/model_tb.sv", "rtl/vtia_model.sv", "rtl/vtia_sequencer.sv"]
-MODEL_TOP = "vtia_model_bench"
+MODEL_BENCH = {"top": "vtia_model_bench",
+               "sources": ["benches/model_tb.sv", "rtl/vtia_model.sv", "rtl/vtia_sequencer.sv"]}
 MODEL_COLUMNS = {"time": "time", "out": "out", "vth": "threshold", "iph": "iin", "win": "win",
                  "rng": "rng"}
 LOGIC_COLUMNS = ("rng",)
@@ -89,19 +89,13 @@ def block_parameters(folder):
 
 def run_model(folder, parameters, levels, first, stop_ns, record):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    binary = os.path.join(folder, "model_bench")
-    command = ["iverilog", "-g2012", "-o", binary, "-s", MODEL_TOP, f"-P{MODEL_TOP}.VDD={vdd!r}"]
-    command += [f"-P{MODEL_TOP}.{name}={value!r}" for name, value in parameters.items()]
-    command += [os.path.join(ROOT, source) for source in MODEL_SOURCES]
-    steps = [command, ["vvp", "-n", binary, f"+levels={levels}", f"+record={record}",
-                       f"+first={first}", f"+stop={stop_ns}"]]
-    with open(os.path.join(folder, "model.log"), "w") as log:
-        for step in steps:
-            done = subprocess.run(step, cwd=folder, stdout=subprocess.PIPE,
-                                  stderr=subprocess.STDOUT, text=True)
-            log.write(done.stdout)
-            if done.returncode != 0:
-                raise BenchError(f"{step[0]} exited with {done.returncode}")
+    options = [f"-P{MODEL_BENCH['top']}.{name}={value!r}"
+               for name, value in dict(parameters, VDD=vdd).items()]
+    plusargs = [f"+levels={levels}", f"+record={record}", f"+first={first}", f"+stop={stop_ns}"]
+    try:
+        logic.simulate(MODEL_BENCH, folder, options, plusargs)
+    except logic.LogicError as problem:
+        raise BenchError(f"model: {problem}")
 
 
 def read_model(path):
@@ -176,6 +170,11 @@ def sweep(folder, parameters, path):
     return rows
 
 
+def print_parameters(parameters):
+    for name, value in parameters.items():
+        print(f"{name.lower()} = {value:.6g}")
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if len(argv) > 1 and (len(argv) != 3 or argv[1] != "--transfer"):
@@ -185,8 +184,7 @@ def main(argv):
         code, parameters = block_parameters(folder)
         if len(argv) == 3:
             rows = sweep(folder, parameters, os.path.join(folder, argv[2]))
-            for name, value in parameters.items():
-                print(f"{name.lower()} = {value:.6g}")
+            print_parameters(parameters)
             for shown, name in ((0, "high"), (1, "low")):
                 errors = [abs(row[4]) for row in rows if row[1] == shown]
                 if errors:
@@ -212,8 +210,7 @@ def main(argv):
     except (BenchError, OSError) as problem:
         print(f"model bench failed: {problem}")
         return 1
-    for name, value in parameters.items():
-        print(f"{name.lower()} = {value:.6g}")
+    print_parameters(parameters)
     print(f"model_settle_ns = {model_ns:.4f}")
     print(f"transistor_settle_ns = {transistor_ns:.4f}")
     print(f"settle_err_pct = {100 * abs(model_ns - transistor_ns) / transistor_ns:.3f}")

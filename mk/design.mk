@@ -6,7 +6,7 @@ CROSSING_BENCHES := tia threshold shifter
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 SHIFTER_RUNS := $(foreach corner,typ slow cold fast,build/shifter/shifter.$(corner).log)
 
-.PHONY: crossings shifter sequencer-cosim
+.PHONY: crossings shifter sequencer-cosim threshold-mismatch
 
 crossings: cosim $(CROSSING_RUNS)
 	@grep -h "^[a-z_]* [a-z_]*:" $(CROSSING_RUNS)
@@ -14,6 +14,13 @@ crossings: cosim $(CROSSING_RUNS)
 shifter: $(SHIFTER_RUNS)
 	@grep -h -E "^(rise_ns|fall_ns|enh_ns|ron_ohm|iq_ua|wake_low|wake_low_vdd_first|lv_max_v|function_ok) " \
 		$(foreach corner,typ slow cold fast,build/shifter/shifter.$(corner)/spec/shifter/$(corner)/run.log)
+
+# the threshold's ten fixed-seed mismatch samples at the two ss corners, where its margin is thinnest
+threshold-mismatch: layout
+	mkdir -p build
+	$(SIGNOFF) sim signoff/vtia.toml threshold --corner cold,slow --samples 10 --out build/threshold_mismatch > build/threshold_mismatch.log \
+		|| { cat build/threshold_mismatch.log; exit 1; }
+	cat build/threshold_mismatch.log
 
 sequencer-cosim: cosim
 	$(SIGNOFF) sim $(DESIGN) sequencer_cosim --corner typ --out build/sequencer_cosim

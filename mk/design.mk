@@ -17,10 +17,7 @@ shifter: $(SHIFTER_RUNS)
 
 # the threshold's ten fixed-seed mismatch samples at the two ss corners, where its margin is thinnest
 threshold-mismatch: layout
-	mkdir -p build
-	$(SIGNOFF) sim signoff/vtia.toml threshold --corner cold,slow --samples 10 --out build/threshold_mismatch > build/threshold_mismatch.log \
-		|| { cat build/threshold_mismatch.log; exit 1; }
-	cat build/threshold_mismatch.log
+	$(SIGNOFF) sim signoff/vtia.toml threshold --corner cold,slow --samples 10 --out build/threshold_mismatch
 
 sequencer-cosim: cosim
 	$(SIGNOFF) sim $(DESIGN) sequencer_cosim --corner typ --out build/sequencer_cosim

@@ -174,8 +174,8 @@ wiring capacitance of out and in, and `make rules` measures LU.b and the wide-me
 rules on the core. `make crossings` runs the tia, threshold and shifter benches at the four
 crossing corners, `make shifter` runs the shifter bench at the four corners and
 `make sequencer-cosim` the sequencer's co-simulation deck at typ. `make threshold-mismatch`
-runs the threshold bench's ten fixed-seed mismatch samples at cold and slow, outside CI. `make model` runs the model
-bench at typ, and `make transfer` runs the model over window levels from 10 uA to 1 mA at the
+runs the threshold bench's ten fixed-seed mismatch samples at cold and slow, outside CI.
+`make model` runs the model bench at typ, and `make transfer` runs the model over window levels from 10 uA to 1 mA at the
 four corners and writes build/transfer/transfer.csv (typ) beside one record for each corner.
 `make sequencer-bench`, `make reset-test` and `make flow` run the sequencer's testbench, its
 reset test and its flow into build/. `make plots` draws the datasheet's curves into doc/ from

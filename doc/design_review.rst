@@ -213,3 +213,67 @@ with the first cut's netlists and figures. Each is numbered as in the review (S1
        The bright train is cut from 2 us to 0.6 us.
      - CI log of the landing.
 
+
+Review of the third stage
+-------------------------
+
+A fourth set of cases was found by reading the plan for the bias path, the 40 dBOhm step and
+the drawn macro against the signed-off netlists and figures. Each is numbered as in the
+review (T1 to T5). None of the fixes is in this tree yet, so each row says what covers it now
+and what will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With the bright step, a 700 uA window at slow overloads the high range and the
+       comparator releases near 4.2 ns after the crossing, so a second latch stage that
+       decides 2.5 ns after the first set reads it as bright.
+     - high
+     - The second stage samples the comparator once, at least about 3.3 ns after the first
+       set at slow, and the R_B shifter switches within about 0.6 ns.
+     - Belongs to the 40 dBOhm step, which is not built. function_bright and
+       bright_in_window will cover it at every corner.
+   * - T2
+     - R_B sized from the resistor ratio (145 Ohm) gives 37.4 dBOhm once the loop gain is
+       counted, and the bright range moves 0.38 % for each % of inverter gm, which the trim
+       does not correct.
+     - high
+     - R_B sized from the transimpedance (a branch near 215 to 225 Ohm), and the inverter
+       current held by the bias path.
+     - Belongs to the 40 dBOhm step, which is not built. zt_bright and bright_switch_ratio
+       will cover it at every corner, with the trim code printed.
+   * - T3
+     - A low-pass between the bias diode and vbp leaves vbp near vdd at the release, so the
+       PMOS is off and out sits at ground after the wake-up.
+     - high
+     - vbp stays a stiff diode node. The diode's flicker is cut by gate area, with a stack
+       of the inverter's unit finger that still tracks it (Design failures, section Bias
+       diode noise and its mirror), and any filter resistor is shorted while pre is high.
+     - Not built. The wake and startup rows at every corner and the grouped noise of the
+       tia bench will cover it.
+   * - T4
+     - xrb and the refresh switch feed the same coupling capacitor, whose kT/C reaches the
+       input as about 25 nA whatever the resistor, so a bias budget that counts xrb cannot
+       be met.
+     - medium
+     - kT/C of xcc counted once, lowered by a larger xcc. The bias path is budgeted apart,
+       and the refresh step is estimated from kT/C and vbp's noise.
+     - Not built in this tree. The tia bench's grouped noise and refresh-step estimate will
+       cover it. A first estimate is in Design failures, section Bias diode noise and its
+       mirror.
+   * - T5
+     - The comparator's resistor bias and the diode's resistor reference follow the supply,
+       so the channel draws 3.54 mA at fast (4.67 mW) while the inverter cannot also hold
+       2 mA at every corner.
+     - medium
+     - Inverter and comparator biased from one supply-independent reference with a start-up
+       path, for at most 3.0 mW at every corner.
+     - Not built. The channel bench's idd_ma at every corner (signoff run, whole) shows the
+       spread today, and the startup and powerdown rows will cover the reference.

@@ -113,6 +113,43 @@ about 35 ns. The resistor reference is kept, because the quiescent row is met at
 other row holds at every corner, and the noise row keeps 19 nA of margin instead of 7 nA. The
 plan's aim stays open in signoff/pending with the best figure of the three attempts.
 
+Bias diode noise and its mirror
+-------------------------------
+
+The per-device noise summary of the tia bench's deck at typ, code 3, on the extracted core
+(ngspice run by hand on the deck of ``signoff sim signoff/vtia.toml tia --corner typ``) puts
+35.3 nA of the 67.7 nA on the bias diode xmpb, almost all flicker. It is a 4 x 0.13 um PMOS
+mirrored 16 times into the inverter, and its gate noise reaches the PMOS gate below the corner
+of xrb and xcc. Its gate area is the only lever on flicker that keeps the mirror ratio, so
+longer diodes were tried first. Each was fed 100 uA and mirrored into the inverter PMOS
+(64 x 0.13 um, drain at 0.55 V) in a hand ngspice deck at the four corners, and none of
+them is in the product:
+
+=======================================  ===============================  ================
+Diode                                    ratio, typ / slow / cold / fast  spread from typ
+=======================================  ===============================  ================
+4 x 0.13 um, 2 fingers (today's)         15.8 / 14.7 / 14.4 / 17.1        -9 to +8 %
+16 x 0.5 um                              11.9 / 10.4 / 8.4 / 13.7         -30 to +15 %
+32 x 1 um                                10.5 / 9.3 / 7.2 / 12.0          -31 to +14 %
+40 x 2 um                                17.5 / 16.1 / 12.7 / 19.4        -27 to +11 %
+8 series x 16 columns of 2 x 0.13 um     19.9 / 18.3 / 19.1 / 21.3        -8 to +7 %
+=======================================  ===============================  ================
+
+A single long channel loses the inverter's short-channel threshold and saturation, so it
+falls near 30 % short at cold. A series stack of the inverter's own unit finger tracks it as
+one short finger does, and its gate noise at vbp from 1 kHz to 300 kHz is 12.9 uV against
+92 uV for today's diode in the same deck. With that stack and an ideal 80 uA sink in the tia
+bench's deck at typ, the high-range noise read 58.6 nA, with 6.4 nA from the stack. The sink
+was noiseless in that run, and the reference that will feed it, the refresh switch and the
+larger xcc that the fast corner needs are not built, so the stack is not yet in the product
+and the bias path stays open in signoff/pending.
+
+A refresh-step estimate (kT/C of the gate node and vbp's noise within the refresh switch's
+bandwidth, over the partial refresh of one frame) was run in the tia bench of a working
+branch that is not part of this tree, with today's diode and xcc. It printed 36.9, 26.4,
+31.1 and 58.4 nA at typ, slow, cold and fast, against the 20 nA aim. About two thirds of its
+variance at typ came from vbp, with a refresh time constant of 7.5 ns.
+
 Noise stretch goal at typ
 -------------------------
 

@@ -30,7 +30,9 @@ The core runs from 1.08 to 1.32 V, the switch drivers from 3.0 to 3.6 V, over 0 
 ## Results
 
 Every figure below comes from one `make signoff` (`signoff run signoff/core.toml`, then
-`signoff run signoff/vtia.toml`), run whole on this tree on 2026-12-24, where both end in
+`signoff run signoff/vtia.toml`), run whole on 2026-12-24 before the commit that moved the model bench's
+Icarus step onto the logic runner's (its figures were the same) and the later make target
+for mismatch outside CI, where both end in
 SIGNOFF PASS. The drawn core (vtia_core: the TIA, both feedback networks, the range switch
 with its level shifter and the comparator) is simulated from its extracted netlist. The
 wake-up block, divider, latch and the static level shifters are simulated from their

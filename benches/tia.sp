@@ -51,9 +51,13 @@ print pm_high_deg t1m fu
 * high range: input-referred noise
 alter iprobe acmag=0
 alter iph acmag=1
-noise v(out) iph dec 20 1k 150meg
+* one summary point: each device's integrated noise, for benches/noise_summary.py
+noise v(out) iph dec 20 1k 150meg 1
+set noise_integrated = $curplot
+print all > noise_summary.txt
 let in_rms_na = inoise_total*1e9
 print in_rms_na
+echo noise summary from plot $noise_integrated
 setplot previous
 wrdata noise.dat inoise_spectrum
 

@@ -2,7 +2,7 @@ vtia core bench, the drawn core alone in its high range
 * the bench stands in for the channel around the core: a bias diode of the wake-up's size,
 * static gate levels at the rails, the photodiode and the next stage
 
-xcore in in out pg vbp vth set 0 gate vdd vddio 0 0 vddio vdd vddio 0 vtia_core
+xcore in in out pg vbp vth set 0 gate vdd vddio 0 0 vddio ibc vdd vddio 0 vtia_core
 
 * supplies
 vdd vdd 0 {vdd}
@@ -12,6 +12,9 @@ vio vddio 0 {vddio}
 xbias vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xref vbp 0 0 rppd w=2u l=30u b=0
 cvbp vbp 0 1p
+
+* comparator bias
+xrbias ibc 0 0 rppd w=1u l=62u b=0
 
 * comparator reference below its trip level, so the range stays high
 vth vth 0 {vdd/4}

@@ -1,22 +1,20 @@
-.subckt vtia_comparator out vth set en vdd vss
+.subckt vtia_comparator out vth set ibc en vdd vss
 
 * enable
 xpenb enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xnenb enb en vss vss sg13_lv_nmos w=0.4u l=0.13u
 
 * bias
-xpbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.5u      ; unit finger of the tail
-xrbias pbias rfoot vss rppd w=1u l=62u b=0               ; 16 kohm, 27 uA at typ
-xnbias rfoot en vss vss sg13_lv_nmos w=2u l=0.13u
-xpoff pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpbias ibc ibc vdd vdd sg13_lv_pmos w=2u l=0.5u          ; unit finger of the tail
+xpoff ibc en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * input pair
 * mirrors match only finger for finger in this kit, so every mirror keeps the unit finger of its diode
-xptail src pbias vdd vdd sg13_lv_pmos w=26u l=0.5u ng=13 ; 13 units, 320 uA at typ
+xptail src ibc vdd vdd sg13_lv_pmos w=26u l=0.5u ng=13   ; 13 units, 320 uA at typ
 xpin left out src src sg13_lv_pmos w=24u l=0.35u ng=4    ; 8.4 um2, and long enough that dl mismatch fades
 xpref right vth src src sg13_lv_pmos w=24u l=0.35u ng=4
-xpbleedl left pbias vdd vdd sg13_lv_pmos w=0.5u l=0.5u   ; keeps the idle side near threshold
-xpbleedr right pbias vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xpbleedl left ibc vdd vdd sg13_lv_pmos w=0.5u l=0.5u     ; keeps the idle side near threshold
+xpbleedr right ibc vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 xnleft left left vss vss sg13_lv_nmos w=12u l=0.5u ng=4  ; low enough for the pair to stay saturated at cold
 xnright right right vss vss sg13_lv_nmos w=12u l=0.5u ng=4
 

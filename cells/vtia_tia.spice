@@ -14,8 +14,8 @@ xmn out ig vss vss sg13_lv_nmos w=128u l=0.13u ng=32    ; 2 mA near vgs 0.55 V, 
 xmp out pg vp vdd sg13_lv_pmos w=64u l=0.13u ng=32      ; 16 times the bias diode, 2 um fingers
 
 * pmos gate coupling
-xcc pg ig cap_cmim w=26u l=26u                          ; 1 pF, 7 times the pmos gate
-xrb pg vbp vss rhigh w=0.5u l=154u b=0                   ; 0.5 Mohm, corner 0.3 MHz with xcc
+xcc pg ig cap_cmim w=37u l=37u                          ; 2 pF, halves the kT/C of the gate
+xrb pg vbp vss rhigh w=0.5u l=154u b=0                   ; 0.5 Mohm, corner 0.15 MHz with xcc
 
 * high range
 * every element is built from one rsil strip, 0.5 x 31 um, 435 ohm at typ with its two

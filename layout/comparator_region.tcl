@@ -293,26 +293,21 @@ proc draw_comparator_region {} {
     ${ns}::mos xnleft nmos 36 0.5 12                  ;# xnleft 4 and xnup 8 fingers
     ${ns}::mos xnright nmos 36 0.5 12                 ;# xnright 4 and xndown 8 fingers
     ${ns}::mos xnenb nmos 0.4 0.13 1
-    ${ns}::mos xnbias nmos 2 0.13 1
     ${ns}::mos xnoff nmos 0.5 0.13 1
     ${ns}::mos xntrip1 nmos 2 0.13 1
     ${ns}::mos xntrip2 nmos 2 0.13 1
     ${ns}::mos xnset nmos 1 0.13 1
     ${ns}::mos xnhys nmos 2 0.13 1
     ${ns}::device xrhys rppd w 0.5 l 99.5 nx 6 bar 0 vias 0   ;# xrhys1 to xrhys6 in series
-    ${ns}::device xrbias rppd w 1 l 62 bar 0 vias 0
 
-    # resistor heads and guard rings
-    set heads {}
-    foreach name {xrhys xrbias} {
-        lassign [dict get $sizes $name] x0 y0 x1 y1
-        set child ${cell}_$name
-        set body [${ns}::selection $child pres $x0 $y0 $x1 $y1]
-        set upper [${ns}::selection $child pc $x0 0 $x1 $y1]
-        set ring [${ns}::selection $child psc $x0 $y0 [expr {$x0 + 0.5}] $y1]
-        dict set heads $name [list $body [expr {([lindex $upper 1] + [lindex $upper 3]) / 2.0}] \
-            [expr {([lindex $ring 0] + [lindex $ring 2]) / 2.0}]]
-    }
+    # resistor heads and guard ring
+    lassign [dict get $sizes xrhys] x0 y0 x1 y1
+    set child ${cell}_xrhys
+    set body [${ns}::selection $child pres $x0 $y0 $x1 $y1]
+    set upper [${ns}::selection $child pc $x0 0 $x1 $y1]
+    set ring [${ns}::selection $child psc $x0 $y0 [expr {$x0 + 0.5}] $y1]
+    set heads [list $body [expr {([lindex $upper 1] + [lindex $upper 3]) / 2.0}] \
+        [expr {([lindex $ring 0] + [lindex $ring 2]) / 2.0}]]
 
     if {[cellname list exists $cell] ne "0"} {
         cellname delete $cell
@@ -329,9 +324,9 @@ proc draw_comparator_region {} {
     # pmos rows in the vdd well
     set logic_p {xpenb xpoff xpmoff xptrip1 xptrip2 xpset}
     set tail_row {xpbleedl xptail xpbleedr}
-    set nmos_logic {xnenb xnbias xnoff xntrip1 xntrip2 xnset xnhys}
+    set nmos_logic {xnenb xnoff xntrip1 xntrip2 xnset xnhys}
 
-    set y [${ns}::channel p0 $top {{vdd 1.0} enb pbias mirror trip set} 0.0]
+    set y [${ns}::channel p0 $top {{vdd 1.0} enb ibc mirror trip set} 0.0]
     set height [${ns}::row_height $logic_p]
     set right [${ns}::row $logic_p $left [expr {$y - $height / 2.0}]]
     set y [expr {$y - $height}]
@@ -339,12 +334,12 @@ proc draw_comparator_region {} {
     set height [${ns}::row_height xpmirror]
     set right [expr {max($right, [${ns}::row xpmirror $left [expr {$y - $height / 2.0}]])}]
     set y [expr {$y - $height}]
-    set y [${ns}::channel p2 $y {vdd pbias}]
+    set y [${ns}::channel p2 $y {vdd ibc}]
     set height [${ns}::row_height $tail_row]
     set right [expr {max($right, [${ns}::row $tail_row $left [expr {$y - $height / 2.0}]])}]
     set vdd_well_bottom [expr {$y - $height}]
     set y $vdd_well_bottom
-    set y [${ns}::channel p3 $y {pbias vdd left right src out}]
+    set y [${ns}::channel p3 $y {ibc vdd left right src out}]
 
     # input pair with its own well
     # the pair sits 0.8 um in from the rows below, so that its drops to left and
@@ -364,12 +359,12 @@ proc draw_comparator_region {} {
     set height [${ns}::row_height $nmos_logic]
     set right [expr {max($right, [${ns}::row $nmos_logic $left [expr {$y - $height / 2.0}]])}]
     set y [expr {$y - $height}]
-    set y [${ns}::channel n2 $y {enb rfoot second trip stack set sink {vss 1.0}}]
+    set y [${ns}::channel n2 $y {enb second trip stack set sink {vss 1.0}}]
     set vss_y [${ns}::track_y n2 vss]
 
     # pmos logic
     ${ns}::hook xpenb {enb:up vdd:up} p0 p1 {en down}
-    ${ns}::hook xpoff {pbias:up vdd:up} p0 p1 {en down}
+    ${ns}::hook xpoff {ibc:up vdd:up} p0 p1 {en down}
     ${ns}::hook xpmoff {mirror:up vdd:up} p0 p1 {en down}
     ${ns}::hook xptrip1 {trip:up vdd:up} p0 p1 {second down}
     ${ns}::hook xptrip2 {trip:up vdd:up} p0 p1 {en down}
@@ -380,12 +375,12 @@ proc draw_comparator_region {} {
 
     # tail and bleeders
     set nets {}
-    foreach drain [${ns}::mirror_drains pbias src 1 14] {
+    foreach drain [${ns}::mirror_drains ibc src 1 14] {
         lappend nets $drain vdd:up
     }
-    ${ns}::hook xptail [lrange $nets 0 end-1] p2 p3 {pbias up left}
-    ${ns}::hook xpbleedl {left vdd} p2 p3 {pbias up}
-    ${ns}::hook xpbleedr {right vdd} p2 p3 {pbias up}
+    ${ns}::hook xptail [lrange $nets 0 end-1] p2 p3 {ibc up left}
+    ${ns}::hook xpbleedl {left vdd} p2 p3 {ibc up}
+    ${ns}::hook xpbleedr {right vdd} p2 p3 {ibc up}
 
     # input pair: gates by finger, ABBA order between the dummies
     set columns [${ns}::columns xpair]
@@ -456,7 +451,6 @@ proc draw_comparator_region {} {
 
     # nmos logic
     ${ns}::hook xnenb {enb vss} n1 n2 {en up}
-    ${ns}::hook xnbias {rfoot vss} n1 n2 {en up}
     ${ns}::hook xnoff {second vss} n1 n2 {enb up}
     ${ns}::hook xntrip1 {trip stack} n1 n2 {second up}
     ${ns}::hook xntrip2 {stack vss} n1 n2 {en up}
@@ -464,7 +458,7 @@ proc draw_comparator_region {} {
     ${ns}::hook xnhys {sink vss} n1 n2 {trip up}
 
     # lanes right of the devices
-    set ports {out vth en set}
+    set port_channels {out p3 vth n0 set n2 en n1 ibc p0}
     set channels_of {}
     foreach t $terms {
         lassign $t channel net
@@ -474,7 +468,7 @@ proc draw_comparator_region {} {
     set lane_nets {}
     foreach net [dict keys $channels_of] {
         set used [lsort -unique [dict get $channels_of $net]]
-        if {[llength $used] > 1 || $net in {vth sink pbias rfoot vdd vss}} {
+        if {[llength $used] > 1 || $net in {vth sink vdd vss}} {
             dict set lane_nets $net [${ns}::snap $lane_x]
             set lane_x [expr {$lane_x + 0.8}]
         }
@@ -530,7 +524,7 @@ proc draw_comparator_region {} {
             ${ns}::via 3 $lx $ty {0.4 0.3} {0.3 0.4}
             dict lappend lane_ends $net $ty
         }
-        if {$net in $ports} {
+        if {[dict exists $port_channels $net] && [dict get $port_channels $net] eq $channel} {
             set x0 0.2
         }
         ${ns}::rect metal3 [expr {$x0 - 0.2}] [expr {$ty - $width / 2.0}] \
@@ -566,14 +560,10 @@ proc draw_comparator_region {} {
     set rhys_x [expr {$resistor_left - $rx0}]
     set rhys_y [expr {$top - 4.0 - $ry1}]
     ${ns}::put xrhys $rhys_x $rhys_y
-    lassign [dict get $sizes xrbias] bx0 by0 bx1 by1
-    set rbias_x [expr {$rhys_x + $rx1 + 1.0 - $bx0}]
-    set rbias_y [expr {$top - 4.0 - $by1}]
-    ${ns}::put xrbias $rbias_x $rbias_y
-    set width [${ns}::snap [expr {$rbias_x + $bx1 + 1.0}]]
+    set width [${ns}::snap [expr {$rhys_x + $rx1 + 1.0}]]
 
     # hysteresis strips in series, vth at the first head and sink at the last
-    lassign [dict get $heads xrhys] body head ring
+    lassign $heads body head ring
     lassign $body bx0 by0 bx1 by1
     set strips 6
     set strip_pitch [expr {($bx1 - $bx0 - 0.5) / ($strips - 1)}]
@@ -588,9 +578,6 @@ proc draw_comparator_region {} {
         ${ns}::rect metal1 [lindex $xs $i] [expr {$y - 0.08}] [lindex $xs [expr {$i + 1}]] [expr {$y + 0.08}]
     }
     set connections [list vth [lindex $xs 0] $head_top 0 sink [lindex $xs end] $head_top 1.2]
-    lassign [dict get $heads xrbias] bbody bhead bring
-    lappend connections pbias $rbias_x [expr {$rbias_y + $bhead}] 2.4
-    lappend connections rfoot $rbias_x [expr {$rbias_y - $bhead}] 0
     foreach {net x y rise} $connections {
         ${ns}::stack $x $y 1 5
         set lx [dict get $lane_nets $net]
@@ -605,11 +592,8 @@ proc draw_comparator_region {} {
     set vdd_y [${ns}::track_y p0 vdd]
     ${ns}::rect metal3 0 [expr {$vdd_y - 0.5}] $width [expr {$vdd_y + 0.5}]
     ${ns}::rect metal3 0 [expr {$vss_y - 0.5}] $width [expr {$vss_y + 0.5}]
-    foreach {name x} [list xrhys $rhys_x xrbias $rbias_x] {
-        lassign [dict get $heads $name] body head ring
-        ${ns}::stack [expr {$x + $ring}] $vss_y 1 3
-        ${ns}::stack [expr {$x - $ring}] $vss_y 1 3
-    }
+    ${ns}::stack [expr {$rhys_x + $ring}] $vss_y 1 3
+    ${ns}::stack [expr {$rhys_x - $ring}] $vss_y 1 3
     foreach net [dict keys $lane_nets] {
         set lx [dict get $lane_nets $net]
         set ys [dict get $lane_ends $net]
@@ -626,8 +610,8 @@ proc draw_comparator_region {} {
     }
 
     # ports on the left edge
-    foreach net {out vth set en} {
-        set channel [dict get {out p3 vth n0 set n2 en n1} $net]
+    foreach net {out vth set en ibc} {
+        set channel [dict get $port_channels $net]
         set ty [${ns}::track_y $channel $net]
         dict set ${ns}::ports $net $ty
         ${ns}::rect metal3 0 [expr {$ty - 0.15}] 0.6 [expr {$ty + 0.15}]

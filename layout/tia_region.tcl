@@ -58,8 +58,9 @@ namespace eval tia_region {
     variable rhigh_x 5.0
     variable clamp_x 5.0
     variable clamp_y 4.3
-    variable cap_x 27.6
-    variable cap_y 61.6
+    variable cap_size 37.0
+    variable cap_x 24.1
+    variable cap_y 67.6
     variable nmos_x 57.0
     variable nmos_y 51.0
     variable pmos_y 57.0
@@ -140,6 +141,7 @@ proc tia_region::place {name x y} {
 
 proc tia_region::draw_devices {} {
     variable prefix
+    variable cap_size
 
     # a wider ring keeps the rsil's EXTBlock 0.31 um off the pSD of the tie ring
     device ${prefix}_rsil rsil {w 0.5 l 31 nx 53 bar 0 guard 1 doports 0
@@ -161,7 +163,7 @@ proc tia_region::draw_devices {} {
     device ${prefix}_clamp sg13_lv_nmos {w 2 l 0.13 nf 2 guard 1 conn_gates 1 doports 0}
     device ${prefix}_enbn sg13_lv_nmos {w 0.5 l 0.13 nf 1 guard 1 viasrc 0 viadrn 0 doports 0}
     device ${prefix}_enbp sg13_lv_pmos {w 1 l 0.13 nf 1 guard 1 viasrc 0 viadrn 0 doports 0}
-    device ${prefix}_cc cap_cmim {w 26 l 26 doports 0}
+    device ${prefix}_cc cap_cmim [list w $cap_size l $cap_size doports 0]
     device ${prefix}_stack via {metalbot metal2 metaltop metal6 nxcuts 1 nycuts 1}
 }
 
@@ -328,6 +330,7 @@ proc tia_region::draw_rhigh {} {
 
 proc tia_region::draw_cap {} {
     variable prefix
+    variable cap_size
     variable cap_x
     variable cap_y
     variable rhigh_x
@@ -337,8 +340,8 @@ proc tia_region::draw_cap {} {
     variable pmos_y
 
     place ${prefix}_cc $cap_x $cap_y
-    set plate_left [expr {$cap_x - 13.6}]
-    set plate_right [expr {$cap_x + 13.6}]
+    set plate_left [expr {$cap_x - $cap_size / 2.0 - 0.6}]
+    set plate_right [expr {$cap_x + $cap_size / 2.0 + 0.6}]
 
     # pg from the top plate to the rhigh and to the left edge
     set stack_x [expr {$rhigh_x - 1.96}]

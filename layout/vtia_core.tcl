@@ -170,6 +170,13 @@ proc draw_vtia_core {} {
     core::stack 150.0 $set_y 3 4
     core::vwire m4 150.0 0 $set_y 0.3
 
+    # comparator bias to the top edge
+    set ibc_x 153.0
+    set ibc_y [dict get $cmp_ports ibc]
+    core::hwire m3 $ibc_y $ibc_x $cx 0.3
+    core::stack $ibc_x $ibc_y 3 4
+    core::vwire m4 $ibc_x $ibc_y $core::top 0.3
+
     # enable bus on metal5 to all three regions
     set bus $core::en_bus
     core::hwire m5 $bus -0.5 151.0 0.4
@@ -204,6 +211,7 @@ proc draw_vtia_core {} {
     core::pin out m4 73.9 40.0 74.5 40.6
     core::pin vth m4 151.85 [expr {$core::top - 0.5}] 152.15 $core::top
     core::pin set m4 149.85 0 150.15 0.5
+    core::pin ibc m4 152.85 [expr {$core::top - 0.5}] 153.15 $core::top
     core::pin en m5 10.0 [expr {$bus - 0.2}] 11.0 [expr {$bus + 0.2}]
     core::pin vdd m2 2.0 76.5 4.0 78.0
     core::pin vss m2 2.0 0 4.0 1.5

@@ -117,9 +117,9 @@ not compared with its netlist here.
 ### The drawn core
 
 `signoff run signoff/core.toml` passes: zero errors in the kit's KLayout deck, an LVS match,
-the core bench's bandwidth row (724 to 1265 MHz with trim code 4) and its three planted layout
-faults. The core measures 207 x 106 um (22,001 um2 by the LVS item) and holds 70
-MOS, 59 resistors and two MIM capacitors. Magic extracts the MOS as 250 devices, one a
+the core bench's bandwidth row (733 to 1285 MHz with trim code 4) and its three planted layout
+faults. The core measures 202 x 106 um (21,486 um2 by the LVS item) and holds 69
+MOS, 58 resistors and two MIM capacitors. Magic extracts the MOS as 249 devices, one a
 finger. Extraction puts 12.8 fF on in and 48.5 fF on out, coupling included (`make wiring`,
 layout/net_cap.py), within the 50 fF that the plan allows each. The supply and feedback wiring
 carries the inverter's 3.5 mA at fast within the kit's current densities for metal and vias

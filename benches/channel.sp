@@ -36,14 +36,18 @@ iph 0 nph pwl(
 .control
 set num_threads=1
 option reltol=1e-4 method=gear
-save out en win clk pre rel rfs rdy rng range vsense#branch vdd#branch xchannel.vth xchannel.vpre
+save out en win clk pre rel rfs rdy rng range vsense#branch vdd#branch vio#branch vdd vddio xchannel.vth xchannel.vpre
 tran 10p 520n 0 200p
 
 * quiescent current and dark level after the wake-up
 meas tran idd_avg avg vdd#branch from=120n to=180n
 let idd_ma = -idd_avg*1e3
+meas tran iio_avg avg vio#branch from=120n to=180n
+meas tran vdd_avg avg v(vdd) from=120n to=180n
+meas tran vddio_avg avg v(vddio) from=120n to=180n
+let p_mw = (-idd_avg*vdd_avg-iio_avg*vddio_avg)*1e3
 meas tran out_dc_v avg v(out) from=160n to=180n
-print idd_ma out_dc_v
+print idd_ma p_mw out_dc_v
 
 linearize out en win pre rel rdy rng range vsense#branch xchannel.vth xchannel.vpre
 set wr_singlescale

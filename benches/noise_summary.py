@@ -9,10 +9,15 @@ SUMMARY = "noise_summary.txt"
 NETLISTS = ("run.sp", "cells.spice")
 GROUPS = ("rh", "rl", "sw", "bias", "gate", "inv", "other")
 RSS_TOLERANCE = 0.01
+BOLTZMANN = 1.380649e-23
+
+# the sequencer holds rfs high for the last 5 ns of every 20 ns frame
+REFRESH_NS = 5.0
+REFRESH_FIGURES = ("c_pg_pf", "tau_refresh_ns", "vbp_noise_uv", "pg_gain", "high_dbohm")
 
 # nets that end a feedback network: rsil strips are followed from mh or ml up to these
 NETWORK_ENDS = {"in", "out", "x", "vss", "0", "gnd"}
-BIAS_NAMES = re.compile(r"xmpb.*|xrref|xmsw|xoff")
+BIAS_NAMES = re.compile(r"xmpb.*|xtop.|xrref.*|xmsw.*|xoff")
 
 
 class SummaryError(Exception):
@@ -189,17 +194,60 @@ def evaluate(folder):
     return figures, unknown
 
 
+def read_log(path, names):
+    """The last value printed under each name in the deck's log."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SummaryError(f"cannot read {path}: {error.strerror}")
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+        try:
+            values[name] = float(found[-1]) if found else math.nan
+        except ValueError:
+            values[name] = math.nan
+        if not math.isfinite(values[name]) or values[name] <= 0:
+            raise SummaryError(f"{name} is missing from {os.path.basename(path)} or not positive")
+    return values
+
+
+def refresh_step(values, celsius):
+    """Window-to-window step of the dark level, input-referred, in nA rms: (kT/C, vbp, total).
+
+    The refresh joins pg to vbp for REFRESH_NS a frame with time constant tau, so a part
+    a = exp(-REFRESH_NS/tau) of pg's error is kept. The step's variance is 2(1 - a) kT/C
+    from the gate's own sampled noise plus 2(1 - a)^2/(1 + a) times vbp's variance up to the
+    switch's bandwidth, and it reaches the input as pg_gain over the high range's Z_T.
+    """
+    kept = math.exp(-REFRESH_NS / values["tau_refresh_ns"])
+    ktc = BOLTZMANN * (celsius + 273.15) / (values["c_pg_pf"] * 1e-12)
+    var_ktc = 2 * (1 - kept) * ktc
+    var_vbp = 2 * (1 - kept) ** 2 / (1 + kept) * (values["vbp_noise_uv"] * 1e-6) ** 2
+    scale = values["pg_gain"] / 10 ** (values["high_dbohm"] / 20) * 1e9
+    return (math.sqrt(var_ktc) * scale, math.sqrt(var_vbp) * scale,
+            math.sqrt(var_ktc + var_vbp) * scale)
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    celsius = os.environ.get("SIGNOFF_TEMP")
     try:
         figures, unknown = evaluate(folder)
-    except SummaryError as error:
+        if celsius is None:
+            raise SummaryError("SIGNOFF_TEMP is not set")
+        refresh = refresh_step(read_log(os.path.join(folder, "run.log"), REFRESH_FIGURES),
+                               float(celsius))
+    except (SummaryError, ValueError) as error:
         print(f"noise summary unusable: {error}")
         return 1
     if unknown:
         print(f"not classified, counted in in_other_na: {', '.join(unknown)}")
     for group, value in figures.items():
         print(f"in_{group}_na = {value:.3f}")
+    for name, value in zip(("refresh_ktc_na", "refresh_vbp_na", "refresh_step_na"), refresh):
+        print(f"{name} = {value:.3f}")
     return 0
 
 

@@ -1,6 +1,7 @@
 threshold chain: wake-up, divider, the core's comparator and range latch
 
 .include $ROOT/cells/vtia_wakeup.spice
+.include $ROOT/cells/vtia_bias.spice
 .include $ROOT/cells/vtia_divider.spice
 .include $ROOT/cells/vtia_latch.spice
 
@@ -26,6 +27,7 @@ rdrive drive out 60
 cout out 0 0.5p
 
 xwake in tiaout pg vbp vpre 0 0 en vdd 0 vtia_wakeup
+xbias vbp ibc 0 en vdd 0 vtia_bias
 cin in 0 50f
 ctiaout tiaout 0 50f
 cpg pg 0 20f
@@ -34,7 +36,7 @@ cvbp vbp 0 20f
 xdiv vpre vth en vssd vtia_divider
 * core with its header off and its input at vss, so only the bench drives out
 vio vddio 0 {vddio}
-xcore 0 0 out corepg vbp vth set range gate en 0 0 0 0 vddc vddio 0 vtia_core
+xcore 0 0 out corepg vbp vth set range gate en 0 0 0 0 ibc vddc vddio 0 vtia_core
 xlatch set rel en range vdd 0 vtia_latch
 crange range 0 10f
 

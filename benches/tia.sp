@@ -100,5 +100,46 @@ meas ac phu find tph when tmag=1 fall=1
 meas ac t1m find tmag at=1meg
 let pm_low_deg = 180+phu
 print pm_low_deg t1m
+* refresh of the pmos gate, high range: gate capacitance with rfs low, refresh
+* resistance with rfs high, and vbp's noise up to the refresh bandwidth
+alterparam rsel=0
+reset
+op
+let vsupply = v(vdd)
+set supply = "$&vsupply"
+alter iph acmag=0
+alter vprobe acmag=0
+alter iprobe acmag=0
+alter ipg acmag=1
+ac dec 10 100k 100meg
+let zpg = mag(v(pg))
+let pg_gain = mag(v(out)/v(pg))
+meas ac zpg30 find zpg at=30meg
+meas ac gain_pg find pg_gain at=1meg
+let c_pg_pf = 1e12/(2*pi*30e6*zpg30)
+set cpg = "$&c_pg_pf"
+set gpg = "$&gain_pg"
+alter vrfs dc=$supply
+op
+ac dec 10 1k 100k
+let rpg = real(v(pg))
+meas ac r_on find rpg at=10k
+let r_refresh_kohm = r_on/1e3
+let tau_refresh_ns = r_on*$cpg*1e-3
+let f_refresh = 1e9/(2*pi*tau_refresh_ns)
+set fr = "$&f_refresh"
+set rr = "$&r_refresh_kohm"
+set tr = "$&tau_refresh_ns"
+alter vrfs dc=0
+alter ipg acmag=0
+alter iph acmag=1
+noise v(vbp) iph dec 20 1k $fr
+let vbp_noise_uv = onoise_total*1e6
+let c_pg_pf = $cpg
+let r_refresh_kohm = $rr
+let tau_refresh_ns = $tr
+print c_pg_pf r_refresh_kohm tau_refresh_ns vbp_noise_uv
+let pg_gain = $gpg
+print pg_gain
 .endc
 .end

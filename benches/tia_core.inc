@@ -4,8 +4,9 @@
 .param ipeak=10u rstep=0
 .param vcore={search*1.2+(1-search)*vdd} vswitch={search*3.3+(1-search)*vddio}
 
-xcore in ig out pg vbp vth set range gate en enh tg0 tg1 tg2 vdd vddio 0 vtia_core
+xcore in ig out pg vbp vth set range gate en enh tg0 tg1 tg2 ibc vdd vddio 0 vtia_core
 xwake in out pg vbp vpre pre rfs en vdd 0 vtia_wakeup
+xbias vbp ibc pre en vdd 0 vtia_bias
 xdivider vpre vth en 0 vtia_divider
 xshiften en enh vdd vddio 0 vtia_shifter
 xshift0 trim0 tg0 vdd vddio 0 vtia_shifter
@@ -41,4 +42,7 @@ cload out 0 0.3p
 * loop probe
 vprobe ig in dc 0 ac 0
 iprobe 0 in dc 0 ac 0
+
+* gate probe for the refresh estimate
+ipg 0 pg dc 0 ac 0
 

@@ -10,8 +10,8 @@ xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xhdr vdd enh vp vss sg13_hv_nmos w=400u l=0.45u ng=40    ; about 10 ohm, 20 mV at 2 mA
 
 * inverter
-xmn out ig vss vss sg13_lv_nmos w=128u l=0.13u ng=32    ; 2 mA near vgs 0.55 V, 15 uA/um
-xmp out pg vp vdd sg13_lv_pmos w=64u l=0.13u ng=32      ; 16 times the bias diode, 2 um fingers
+xmn out ig vss vss sg13_lv_nmos w=128u l=0.13u ng=32    ; 1.5 mA near vgs 0.55 V, 12 uA/um
+xmp out pg vp vdd sg13_lv_pmos w=64u l=0.13u ng=32      ; 20 times the stack diode, 2 um fingers
 
 * pmos gate coupling
 xcc pg ig cap_cmim w=37u l=37u                          ; 2 pF, halves the kT/C of the gate

@@ -219,8 +219,8 @@ Review of the third stage
 
 A fourth set of cases was found by reading the plan for the bias path, the 40 dBOhm step and
 the drawn macro against the signed-off netlists and figures. Each is numbered as in the
-review (T1 to T5). None of the fixes is in this tree yet, so each row says what covers it now
-and what will.
+review (T1 to T5). T3 and T4 are built, T5 is not, and T1 and T2 belong to the 40 dBOhm
+step, so each row that is not built says what covers it now and what will.
 
 .. list-table::
    :header-rows: 1
@@ -256,8 +256,8 @@ and what will.
      - vbp stays a stiff diode node. The diode's flicker is cut by gate area, with a stack
        of the inverter's unit finger that still tracks it (Design failures, section Bias
        diode noise and its mirror), and any filter resistor is shorted while pre is high.
-     - Not built. The wake and startup rows at every corner and the grouped noise of the
-       tia bench will cover it.
+     - The wake, wake_early, startup and wake_train rows at every corner, and the noise_bias
+       row (the bias path's share of the grouped noise of the tia bench, at most 15 nA).
    * - T4
      - xrb and the refresh switch feed the same coupling capacitor, whose kT/C reaches the
        input as about 25 nA whatever the resistor, so a bias budget that counts xrb cannot
@@ -265,9 +265,8 @@ and what will.
      - medium
      - kT/C of xcc counted once, lowered by a larger xcc. The bias path is budgeted apart,
        and the refresh step is estimated from kT/C and vbp's noise.
-     - Not built in this tree. The tia bench's grouped noise and refresh-step estimate will
-       cover it. A first estimate is in Design failures, section Bias diode noise and its
-       mirror.
+     - The tia bench's grouped noise (in_gate_na is the kT/C of xcc, about 18 nA at typ with
+       2 pF) and the refresh_step row at every corner.
    * - T5
      - The comparator's resistor bias and the diode's resistor reference follow the supply,
        so the channel draws 3.54 mA at fast (4.67 mW) while the inverter cannot also hold
@@ -277,3 +276,54 @@ and what will.
        path, for at most 3.0 mW at every corner.
      - Not built. The channel bench's idd_ma at every corner (signoff run, whole) shows the
        spread today, and the startup and powerdown rows will cover the reference.
+
+Review of the bias path after its first attempt
+-----------------------------------------------
+
+A fifth set of cases was found by reading the plan for the bias path after its first attempt,
+against the landed netlists and records, for cases where the plan as written breaks a
+locked row or a budget at the worst corner (T6 to T9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T6
+     - A dark wake at cold with a larger xcc. In power-down pg sat at vdd and in at vss, so
+       xcc held about 1.1 V against a working value near 0.1 V, and that charge left only
+       through the sink and the replica. A pulse during the precharge leaves more on pg
+       when the precharge path is slow.
+     - high
+     - vbp, pg, in and out all rest at vss in power-down, so xcc keeps almost its working
+       charge. Three more stacks and a threefold sink are switched in while pre is high,
+       so vbp keeps its level at a quarter of its impedance.
+     - The wake bench's wake_early row (earliest release from the power-down operating
+       point) and wake_train, at every corner. Design failures, section Gate capacitor
+       charge at the wake-up.
+   * - T7
+     - A filter capacitor on the reference's output gate starts at 0 V after a power-down,
+       so a shorted filter resistor does not stop the sink from drawing nothing for 60 to
+       300 ns.
+     - high
+     - The charge on any filter is bounded by the current that charges it during pre.
+     - Not built, since the reference is not in the product. Its first cut found that a
+       filter cannot fit a 10 ns wake (Design failures, section Supply-independent
+       reference, first cut). The wake and startup rows at cold will cover it.
+   * - T8
+     - With the inverter at 1.6 to 1.8 mA the channel draws more than 3.0 mW at fast, since
+       the stack's ratio rises 7 % and the rest of the channel adds about 0.57 mA.
+     - medium
+     - The stack sets the inverter near 1.5 to 1.7 mA at typ. The power budget waits for the
+       reference, and the bandwidth and phase margin are held as rows at every corner.
+     - bw_goal and stability_goal at every corner. power_goal is open in signoff/pending.
+   * - T9
+     - Scaling the first refresh-step estimate as one term pushed xcc to 3 pF, into T6.
+     - low
+     - Each term is printed apart (refresh_ktc_na, refresh_vbp_na). xcc is 2 pF and a
+       1.1 kohm rppd on the gate side of the refresh switch lengthens its time constant.
+     - refresh_step at every corner, with its terms.

@@ -138,17 +138,61 @@ Diode                                    ratio, typ / slow / cold / fast  spread
 A single long channel loses the inverter's short-channel threshold and saturation, so it
 falls near 30 % short at cold. A series stack of the inverter's own unit finger tracks it as
 one short finger does, and its gate noise at vbp from 1 kHz to 300 kHz is 12.9 uV against
-92 uV for today's diode in the same deck. With that stack and an ideal 80 uA sink in the tia
-bench's deck at typ, the high-range noise read 58.6 nA, with 6.4 nA from the stack. The sink
-was noiseless in that run, and the reference that will feed it, the refresh switch and the
-larger xcc that the fast corner needs are not built, so the stack is not yet in the product
-and the bias path stays open in signoff/pending.
+92 uV for the old diode in the same deck. With that stack and an ideal 80 uA sink in the tia
+bench's deck at typ, the high-range noise read 58.6 nA, with 6.4 nA from the stack.
 
-A refresh-step estimate (kT/C of the gate node and vbp's noise within the refresh switch's
-bandwidth, over the partial refresh of one frame) was run in the tia bench of a working
-branch that is not part of this tree, with today's diode and xcc. It printed 36.9, 26.4,
-31.1 and 58.4 nA at typ, slow, cold and fast, against the 20 nA aim. About two thirds of its
-variance at typ came from vbp, with a refresh time constant of 7.5 ns.
+The stack is now the bias diode of the wake-up block (xmpba1 to xmpba8), with xcc at 2 pF
+and a refresh leg of 1.1 kohm. The tia bench on the extracted core with the resistor sink of
+vtia_bias reads 55.4 nA at typ, 56.3 nA at fast and 56.5 nA at cold, of which the bias path
+gives 4.7 to 5.4 nA (``signoff sim signoff/vtia.toml tia`` at each corner, 2026-12-24). The
+supply-independent reference that will replace the resistor sink is still open (next entries).
+
+Gate capacitor charge at the wake-up
+------------------------------------
+
+With xcc at 2 pF and the old power-down state (vbp and pg pulled to vdd, in at vss), xcc
+held about 1.1 V against a working value near 0.1 V. The precharge of in comes from the
+replica alone, about 50 uA, so in took about 50 ns to reach vpre at cold, and the wake bench
+at cold read 165 ns (``signoff sim signoff/vtia.toml wake --corner cold --schematic
+--samples 0``). In power-down vbp, pg, in and out now all rest at vss: the stacks and the
+replica have a series switch off while en is low, and xoff pulls vbp to vss. xcc then holds
+almost its working charge, and the same run reads 69.9 ns, and 50.4 ns with the earliest
+release. During pre three more stacks and a threefold sink lower vbp's impedance four times
+at the same level, so a pulse that lifts in during the precharge leaves little on pg.
+
+Refresh switch edges on the output
+----------------------------------
+
+A first refresh-step estimate, run in a working branch that is not part of this tree with
+the old diode and a 1 pF xcc, printed 36.9, 26.4, 31.1 and 58.4 nA at typ, slow, cold and
+fast against the 20 nA aim, two thirds of it from the old diode's noise sampled by the
+switch. The stack and the larger xcc leave kT/C as the main term.
+
+A refresh leg of a 4 x 0.13 um NMOS and an 8 x 0.13 um PMOS, with 2.2 kohm of rppd on the
+vbp side, held the refresh time constant near 15 ns, but the switch's edges moved the output
+by up to 5.9 mV at typ, more than the 4 mV that the wake-up rows allow (wake deck at typ run
+by hand with each variant). With the rppd leg on the gate side the edge was 4.4 mV, with the
+1 x 0.13 um switch and 2.2 kohm 2.5 mV. That leg gave a time constant of about 33 ns at slow,
+and bright_train read 4.23 mV at slow, over its 4 mV row (train bench at slow, extracted
+core). The leg is now 1.1 kohm on the gate side with the small switch: 2.9 mV at the edge at
+typ, and bright_train at slow 3.97 mV with the 75 uA sink of the first run.
+
+Supply-independent reference, first cut
+---------------------------------------
+
+A threshold-referenced loop on rppd (I = V_GS/R, a source follower, a PMOS mirror and a
+0.1 pF dominant pole, with a 370 kohm rppd from vdd that cancels the sinks' rise with vbp)
+was run by hand at the four corners, loaded by the stack diode and the comparator's diode.
+Its sink held 68.5 uA at typ, -5.4 % at slow, +2.0 % at cold and -0.9 % at fast, for about
+2.6 mW in all at fast, and power-down left 0.13 uA at fast and 85 C. Without its start-up
+device it stayed off at every corner. But the noise of vbp from 1 kHz to 300 kHz read 47 to
+60 uV against the 18 uV that the bias budget allows, almost all the flicker of the loop's
+own PMOS mirror, and the charging leg for the precharge loaded the loop so that the sink
+settled only after about 75 ns. A low-pass on the sinks' gate cannot help at a 10 ns wake:
+its capacitor's kT/C and the gate leakage of the wide sinks (83 pA at typ, 490 pA at fast
+and 85 C) set its floor. The reference is not in the product, and vtia_bias keeps rppd
+sinks (85 uA for the stack, 27 uA for the comparator). The next cut degenerates the mirrors
+with rppd so that resistors, not the devices' gm, set the output's flicker.
 
 Noise stretch goal at typ
 -------------------------
@@ -158,7 +202,8 @@ extracted core, signoff run, whole), above the 57 nA that the plan expected. Bes
 of R_H, the trim legs on the network midpoint, the 0.5 Mohm PMOS bias resistor and the
 inverter noise on an input node near 1 pF add more than the plan's estimate. The binding
 90 nA row holds at every corner (71.1 nA at fast). No attempt to close the stretch goal was
-made yet.
+made then. With the stack diode and xcc at 2 pF the tia bench reads 55.4 nA at typ on the
+extracted core, and the stretch row is met.
 
 Transimpedance at slow and fast with the mid code
 -------------------------------------------------

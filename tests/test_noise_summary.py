@@ -16,6 +16,18 @@ KNOWN = {"rh": math.sqrt(36 + 4 + 4 + 1), "rl": 1.0, "sw": 1.0, "bias": math.sqr
          "gate": math.sqrt(9 + 1 + 1), "inv": math.sqrt(9 + 4 + 1), "other": 1.0, "sum": 10.0}
 
 
+# a kept half a frame (tau = 5 ns/ln 2) and 1 pF at 27 C: 2(1 - a) kT/C is kT/C, 64.37 uV, and
+# 100 uV on vbp gives 2(1 - a)^2/(1 + a) of its variance, 57.74 uV; times 0.5 over 1 kohm
+REFRESH = {"c_pg_pf": 1.0, "tau_refresh_ns": 5 / math.log(2), "vbp_noise_uv": 100.0,
+           "pg_gain": 0.5, "high_dbohm": 60.0}
+REFRESH_KNOWN = (32.187, 28.868, 43.236)
+
+
+@pytest.fixture(autouse=True)
+def room_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+
 def case(tmp_path, name="extracted", edit=None):
     folder = tmp_path / name
     shutil.copytree(os.path.join(CASES, name), folder)
@@ -51,7 +63,41 @@ def test_unknown_device_is_other_and_listed(tmp_path, capsys):
 def test_whole_summary_round_trip(capsys):
     assert noise_summary.main(["noise_summary", os.path.join(CASES, "extracted")]) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert printed == [f"in_{group}_na = {value:.3f}" for group, value in KNOWN.items()]
+    assert printed == [f"in_{group}_na = {value:.3f}" for group, value in KNOWN.items()] + [
+        f"{name} = {value:.3f}" for name, value in
+        zip(("refresh_ktc_na", "refresh_vbp_na", "refresh_step_na"), REFRESH_KNOWN)]
+
+
+def test_refresh_step_known_answer():
+    assert noise_summary.refresh_step(REFRESH, 27.0) == pytest.approx(REFRESH_KNOWN, abs=1e-3)
+
+
+def test_refresh_step_falls_with_a_slower_refresh():
+    slow = dict(REFRESH, tau_refresh_ns=2 * REFRESH["tau_refresh_ns"])
+    assert noise_summary.refresh_step(slow, 27.0)[2] < REFRESH_KNOWN[2]
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("c_pg_pf", "c_gate_pf"),
+    lambda text: text.replace("= 0.5", "= nan"),
+    lambda text: text.replace("= 0.5", "= -0.5"),
+    lambda text: "",
+], ids=["missing", "nan", "negative", "empty"])
+def test_unusable_refresh_figures_fail(tmp_path, capsys, edit):
+    folder = case(tmp_path)
+    path = os.path.join(folder, "run.log")
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(edit(text))
+    assert noise_summary.main(["noise_summary", folder]) == 1
+    assert capsys.readouterr().out.startswith("noise summary unusable")
+
+
+def test_missing_temperature_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert noise_summary.main(["noise_summary", case(tmp_path)]) == 1
+    assert "SIGNOFF_TEMP" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("edit", [
@@ -71,7 +117,7 @@ def test_unusable_summary_fails(tmp_path, capsys, edit):
     assert printed.count("\n") == 1 and printed.startswith("noise summary unusable")
 
 
-@pytest.mark.parametrize("missing", [noise_summary.SUMMARY, "cells.spice", "run.sp"])
+@pytest.mark.parametrize("missing", [noise_summary.SUMMARY, "cells.spice", "run.sp", "run.log"])
 def test_missing_file_fails(tmp_path, capsys, missing):
     folder = case(tmp_path)
     os.remove(os.path.join(folder, missing))

@@ -8,7 +8,8 @@ switch rail. Each block's shortest bench was run once at each of them with ``mak
 on 2026-12-24, on the drawn core's extracted netlist (tia and threshold benches) and on the
 switch schematic (shifter bench). The tia bench found its own trim code at 27 C, 1.2 V and
 3.3 V for each process and passive corner, as it does at the sign-off corners. No block
-stopped working and no row was missed, so no case was added as a row.
+stopped working and no row was missed, so no case was added as a row. These runs predate the
+stack diode and the 2 pF coupling capacitor of the bias path and were not repeated since.
 
 ======= ======== ====== ======= =====
 Name    Process  vdd    vddio   Temp
@@ -78,3 +79,27 @@ function                           1     1     1     1     1      1      1      
 The gate rises within the 1.0 ns budget everywhere. The lv pull-downs under their hv
 cascodes see at most 0.98 V, below the 1.32 V that a thin-oxide device may carry.
 
+
+Threshold mismatch at the ss corners
+------------------------------------
+
+The sign-off runs the threshold bench's ten fixed-seed mismatch samples at typ alone. The
+threshold depth has its thinnest margin at cold, so ``make threshold-mismatch`` runs the same
+ten samples at cold and slow on the extracted core. The figures below are from that target,
+run on 2026-12-24 on the channel with the stack diode, the 2 pF coupling capacitor and the
+resistor sinks of vtia_bias (the tree of the commit that brought the stack diode into the
+channel).
+
+======================================== ============= ================ ================
+Figure (threshold bench, 10 samples)     Limit         cold             slow
+======================================== ============= ================ ================
+threshold depth, nominal, V              0.45 or less  0.391            0.360
+threshold depth over the samples, V      0.45 or less  0.385 to 0.399   0.354 to 0.368
+sigma of the depth, mV                                 4.9              4.8
+precharge level over the samples, V                    0.560 to 0.577   0.517 to 0.534
+static hysteresis, mV                                  18.5 to 19.3     16.8 to 17.6
+comparator delay at 1 V/ns, ns                         1.24 to 1.30     1.29 to 1.35
+======================================== ============= ================ ================
+
+The deepest sample at cold leaves 51 mV to the limit, about ten times the sigma of the
+samples.

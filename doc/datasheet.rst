@@ -30,8 +30,9 @@ window on ``rng``.
     en, trim[2:0] --> static level shifters --> analog blocks directly
 
 The inverter's NMOS gate is tied to the input. The PMOS gate is coupled to the input through
-a 1 pF cap_cmim and biased through a 0.5 Mohm rhigh resistor from a mirror of the wake-up
-block, so that both devices amplify at the lowest supply. An sg13_hv NMOS header between vdd
+a 2 pF cap_cmim and biased through a 0.5 Mohm rhigh resistor from the bias diode of the
+wake-up block, a series stack of the inverter PMOS's own finger, so that both devices amplify
+at the lowest supply. An sg13_hv NMOS header between vdd
 and the inverter cuts the core off in power-down. Both feedback networks carry a 3-bit
 trim, set once for each die at test. The drawn core (vtia_core) holds the TIA, both
 networks, the range switch with its level shifter, and the comparator.
@@ -40,9 +41,11 @@ Operation
 ---------
 
 The host raises ``win`` for one clock cycle in every 20 ns frame, and the photodiode pulse
-arrives at the start of that window. A pulse of up to 200 uA is read in the high range. A
-larger pulse drives ``out`` below the threshold, about 0.37 V below the precharge level
-``vpre``, and the channel moves to the low range and settles within 5 ns of the crossing. On
+arrives at the start of that window. A pulse that drives ``out`` below the threshold, about
+0.37 V below the precharge level ``vpre``, moves the channel to the low range, which settles
+within 5 ns of the crossing. Smaller pulses are read in the high range. The boundary lies at
+398 uA at typ, 335 uA at slow, 473 uA at cold and 422 uA at fast (transfer run), so every
+pulse of up to 200 uA is read in the high range at every corner. On
 the clock edge that closes the window the sequencer captures the latch, and ``rng`` shows
 that range one cycle later. The host samples ``out`` on the same edge and divides the step
 below the dark level by the transimpedance of the range on ``rng``. The latch is released
@@ -144,41 +147,41 @@ transfer       ``make transfer`` on 2026-12-24
      - Source
      - Run
    * - High-range transimpedance at 1 MHz
-     - 58.87
-     - 59.79
-     - 61.12
+     - 58.92
+     - 59.84
+     - 61.16
      - dBOhm
      - 58 to 62
      - extracted core
      - sign-off
    * - Low-range transimpedance at 1 MHz
-     - 48.76
-     - 49.92
-     - 51.17
+     - 48.86
+     - 49.97
+     - 51.23
      - dBOhm
      - 48 to 52
      - extracted core
      - sign-off
    * - High-range -3 dB bandwidth
-     - 713
-     - 889
-     - 1111
+     - 721
+     - 900
+     - 1125
      - MHz
      - 150 min
      - extracted core
      - sign-off
    * - High-range loop phase margin
-     - 73.3
-     - 76.2
-     - 76.4
+     - 72.7
+     - 75.2
+     - 75.4
      - deg
      - 60 min
      - extracted core
      - sign-off
    * - Low-range loop phase margin
-     - 58.6
-     - 58.6
-     - 59.5
+     - 58.0
+     - 58.0
+     - 58.7
      - deg
      - 45 min
      - extracted core
@@ -192,97 +195,129 @@ transfer       ``make transfer`` on 2026-12-24
      - extracted core
      - sign-off
    * - Input noise, high range, 1 kHz to 150 MHz (1)
-     - 65.5
-     - 67.7
-     - 71.1
+     - 55.2
+     - 55.2
+     - 56.5
      - nA rms
      - 90 max
      - extracted core
      - sign-off
+   * - Input noise of the bias path, high range (1)
+     - 4.29
+     - 4.86
+     - 5.45
+     - nA rms
+     - 15 max (3)
+     - extracted core
+     - sign-off
+   * - Window-to-window step of the dark level with the refresh acting (4)
+     - 9.3
+     - 12.1
+     - 16.9
+     - nA rms
+     - 20 max (3)
+     - extracted core
+     - sign-off
    * - Settling to 2 % after the threshold crossing
-     - 1.87
-     - 2.48
-     - 3.40
+     - 1.89
+     - 2.49
+     - 3.43
      - ns
      - 5 max
      - extracted core
      - sign-off
    * - Wake-up, en to settled output
-     - 79.55
      - 79.57
-     - 79.61
+     - 79.57
+     - 84.56
      - ns
      - 100 max
      - extracted core
      - sign-off
+   * - Core wake-up with the earliest precharge release
+     - 47.6
+     - 47.9
+     - 65.1
+     - ns
+     - 100 max (3)
+     - extracted core
+     - sign-off
    * - Quiescent core current, no photocurrent (2)
-     - 1.44
-     - 2.37
-     - 3.54
+     - 1.43
+     - 2.24
+     - 3.31
      - mA
      - 3 max at typ
+     - extracted core
+     - sign-off
+   * - Quiescent power, both rails, no photocurrent (2)
+     - 1.54
+     - 2.69
+     - 4.37
+     - mW
+     - 3.0 max (3), open
      - extracted core
      - sign-off
    * - Power-down current, both rails, fast at 85 C
      -
      -
-     - 0.62
+     - 0.74
      - uA
      - 2 max
      - extracted core
      - sign-off
    * - Output DC level, untrimmed
-     - 0.538
-     - 0.549
-     - 0.580
+     - 0.536
+     - 0.546
+     - 0.581
      - V
      -
      - extracted core
      - sign-off
    * - Threshold depth below vpre
-     - 0.357
-     - 0.367
-     - 0.393
+     - 0.348
+     - 0.360
+     - 0.391
      - V
      - 0.45 max
      - extracted core
      - sign-off
    * - Threshold depth, 10 mismatch samples at typ
-     - 0.360
+     - 0.354
      -
-     - 0.376
+     - 0.369
      - V
      - 0.45 max
      - extracted core
      - sign-off
    * - Core wake-up from the precharge, 10 mismatch samples at typ
-     - 65.16
+     - 66.95
      -
-     - 65.18
+     - 67.35
      - ns
      - 100 max
      - extracted core
      - sign-off
    * - Output shift after 0.6 us of 1 mA windows
-     - 0.23
-     - 0.62
-     - 1.46
+     - 1.25
+     - 2.26
+     - 3.77
      - mV
      - 4 max
      - extracted core
      - sign-off
    * - Gap-level error 100 ns after waking under 1 mA windows
-     - 0.00
-     - 0.17
-     - 1.21
+     - 0.05
+     - 0.05
+     - 3.16
      - mV
      - 4 max
      - extracted core
      - sign-off
    * - Range-return kick, in parts of a 200 uA step
-     - 0.38
-     - 0.86
-     - 0.86
+     - 0.66
+     - 0.87
+     - 1.06
      - %
      - 2 max
      - extracted core
@@ -312,24 +347,68 @@ transfer       ``make transfer`` on 2026-12-24
      - schematic
      - shifter
    * - Settling time, model against transistors
-     - 0.46
-     - 0.93
-     - 3.91
+     - 0.33
+     - 0.62
+     - 3.27
      - %
      - 15 max
      - model
      - sign-off
 
-(1) Estimated from ``.noise`` on the extracted core, since ngspice has no periodic noise
-analysis. The typical value misses the specification's stretch goal of 65 nA.
+(1) Estimated from ``.noise`` on the extracted core with ``rfs`` low, so the refresh switch
+is open and the PMOS gate is held by its bias resistor alone. ngspice has no periodic noise
+analysis. The typical value meets the specification's stretch goal of 65 nA. See `Noise`_
+for the contributions.
 
-(2) The inverter's bias reference follows vdd, so the current is held to its limit at typ
-only. The minimum is at cold and the maximum at fast.
+(2) The inverter's stack diode and the comparator are biased by rppd sinks, which follow
+vdd, so the current is held to its limit at typ only. The minimum is at cold and the maximum
+at fast. The supply-independent reference that would hold the power within 3.0 mW at fast is
+not yet in the channel.
+
+(3) A row of the project, beyond the specification. The power row is open: it is listed in
+signoff/pending and is printed by every run.
+
+(4) Estimated by the tia bench from kT/C of the PMOS gate node and the ``.noise`` of vbp
+within the refresh switch's bandwidth, for the part of the gate charge that the 5 ns
+refresh renews in each frame (see `Noise`_).
 
 The channel reads every window correctly at all four corners (windows of 0, 10, 100, 200
 and 1000 uA, with pulses 1 ns early, on time and 1 ns late), and it starts up at all four
-corners with the supplies ramped in either order. The high-range bandwidth meets the
+corners with the supplies ramped in either order, and again after ``en`` has been low for
+10 us. The high-range bandwidth meets the
 specification's stretch goal of 300 MHz at every corner.
+
+Noise
+-----
+
+The input noise is estimated from ``.noise`` on the extracted core from 1 kHz to 150 MHz,
+with ``rfs`` low. The tia bench sums the noise of each device to the output, refers it to
+the input through the high range's transimpedance, and groups the devices by the nets that
+they touch, so that the fingers and strips that Magic extracts from one schematic device
+fall into one group. The five largest groups at typ and at cold, the corner with the most
+noise, are given below (sign-off run), as root-sum-square parts of the total.
+
+===================================================  =======  =======  =======
+Group                                                typ      cold     Unit
+===================================================  =======  =======  =======
+R_H network, with its trim legs                      47.9     48.5     nA rms
+inverter (NMOS, PMOS and the sg13_hv header)         19.1     20.7     nA rms
+PMOS gate (bias resistor, kT/C of the 2 pF xcc)      17.7     18.4     nA rms
+sg13_hv trim and range switches                      5.2      5.9      nA rms
+bias path (stack diode and its sink)                 4.9      4.7      nA rms
+total, all groups                                    55.2     56.5     nA rms
+===================================================  =======  =======  =======
+
+R_L and its legs add 3.9 nA at typ and 4.5 nA at cold, and every other device less than
+1 nA.
+
+While ``rfs`` is high, the refresh switch and a 1.1 kohm rppd join the PMOS gate to vbp for
+5 ns of each frame, so part of the gate node's charge is renewed in every frame and the dark
+level steps from window to window. The tia bench estimates the step from kT/C of the gate
+node and the ``.noise`` of vbp within the switch's bandwidth, each scaled by the part of the
+charge that one refresh renews, and refers it to the input. It reads 12.1 nA at typ, 9.3 nA
+at slow, 11.1 nA at cold and 16.9 nA at fast (sign-off run), where the stronger switch
+renews more of the charge in each frame. kT/C is the larger term at every corner.
 
 Timing
 ------
@@ -421,14 +500,14 @@ fast dies (bcs passives) code 1.
 ======  ==========  =========
 Code    High range  Low range
 ======  ==========  =========
-0       61.48       51.66
-1       60.84       51.00
-2       60.28       50.42
-3       59.79       49.92
-4       59.36       49.46
-5       58.97       49.06
-6       58.62       48.69
-7       58.30       48.36
+0       61.53       51.72
+1       60.89       51.05
+2       60.33       50.48
+3       59.84       49.97
+4       59.41       49.52
+5       59.02       49.11
+6       58.67       48.75
+7       58.35       48.42
 ======  ==========  =========
 
 The first leg weights of 1, 2.1 and 5.2 left a wcs die without a code at 27 C, and a later
@@ -441,23 +520,28 @@ Power-down and wake-up
 
 With ``en`` low the sg13_hv header cuts the inverter from vdd, an lv clamp takes the
 photocurrent from the input to vss, the range latch is held reset and the range switch gate
-sits at vss. The comparator bias, the divider and the bias mirror are off. ``en`` reaches
+sits at vss. The comparator bias, the divider and the bias sinks are off, and vbp, the PMOS
+gate, the input and ``out`` rest at vss, so the coupling capacitor keeps
+almost its working charge. ``en`` reaches
 these blocks directly, so the power-down state does not wait for a clock, and the sequencer
-is held in reset with ``pre`` and ``rel`` high. Both rails together draw 0.62 uA at fast and
+is held in reset with ``pre`` and ``rel`` high. Both rails together draw 0.74 uA at fast and
 85 C with the photodiode at its 10 uA base.
 
 When ``en`` rises, the analog blocks power up at once. The precharge switches hold the input
 and ``out`` at ``vpre``, which a 1/32 replica of the inverter sets at its trip point, and
-hold the PMOS gate at its bias. The inverter is then diode-connected at its own operating
-point, and the coupling capacitor starts each wake-up charged. The sequencer releases the
+hold the PMOS gate at its bias. While ``pre`` is high, three more stacks join the stack
+diode and a threefold sink joins its sink, so vbp keeps its level at a quarter of its
+impedance. The inverter is then diode-connected at its own operating point. The sequencer releases the
 precharge late in a gap, on the falling edge after a window-closing edge, so that a pulse in
 flight does not disturb the stored bias. ``rdy`` rises on the second rising edge after that.
-The output settles within 79.6 ns of the rise of ``en`` at every corner, against the 100 ns
-of the specification.
+The output settles within 79.6 to 84.6 ns of the rise of ``en`` over the corners, against
+the 100 ns of the specification. With the earliest release that the sequencer allows, the
+core wakes within 65.1 ns at every corner (wake bench, sign-off run).
 
-In every frame ``rfs`` closes a small switch from the PMOS gate to its bias for the last 5 ns
-of the gap. A train of bright pulses would otherwise move the mean of the input and shift the
-stored bias.
+In every frame ``rfs`` closes a small switch and a 1.1 kohm rppd from the PMOS gate to its
+bias for the last 5 ns of the gap. A train of bright pulses would otherwise move the mean of
+the input and shift the stored bias. The refresh renews part of the gate's charge in each
+frame, which sets the window-to-window step of the dark level given in `Noise`_.
 
 Typical curves
 --------------
@@ -488,18 +572,18 @@ corner with trim code 3.
    run of 2026-12-24).
 
 In the transfer run at typ the range changes at 398 uA, and the largest reading error is
-2.3 % in the high range and 0.9 % in the low range. At the other corners the range changes
+1.8 % in the high range and 0.3 % in the low range. At the other corners the range changes
 between 335 and 473 uA, and the reading error follows the transimpedance's own offset from
-its nominal value, up to 14.3 % at slow (Real-number model, section Transfer curve).
+its nominal value, up to 15.1 % at slow (Real-number model, section Transfer curve).
 
 Layout
 ------
 
-The core measures 207 x 106 um and holds 70 MOS devices, 59 resistors and two MIM
+The core measures 202 x 106 um and holds 69 MOS devices, 58 resistors and two MIM
 capacitors. R_H, R_L and their legs are interdigitated in one rsil array with a dummy strip at
 each end, so that the 10 dB ratio and the trim steps hold under gradients. The hv devices
 (header, trim and range switches, and the range shifter's hv devices) share one thick-oxide
-region inside a substrate ring. Extraction puts 13 fF on ``in`` and 48 fF on ``out``.
+region inside a substrate ring. Extraction puts 12.8 fF on ``in`` and 48.5 fF on ``out``.
 
 .. figure:: vtia_core.png
 
@@ -524,8 +608,8 @@ case that covers each change.
      - 1.8 V form
      - Reason
      - Covered by
-   * - PMOS gate AC-coupled through a 1 pF cap_cmim, biased through a 0.5 Mohm rhigh from a
-       current mirror
+   * - PMOS gate AC-coupled through a 2 pF cap_cmim, biased through a 0.5 Mohm rhigh from a
+       stack diode
      - Self-biased push-pull inverter with both gates on the input and both devices in
        saturation ("Optimization of integrated TIA", Section 2.1.1)
      - At ss, 1.08 V and 0 C the lv thresholds add up to nearly the whole supply, so a

@@ -194,6 +194,41 @@ and 85 C) set its floor. The reference is not in the product, and vtia_bias keep
 sinks (85 uA for the stack, 27 uA for the comparator). The next cut degenerates the mirrors
 with rppd so that resistors, not the devices' gm, set the output's flicker.
 
+Supply-independent reference, second cut
+----------------------------------------
+
+The second cut kept the first cut's loop and put a low-pass on the sinks' gate, with the extra
+sinks of the precharge as exact copies on a diode node of their own that joins the filtered
+gate only while pre is high. It was run by hand at the four corners in the bias design bench,
+loaded by the stack diodes and the comparator's diode. The copies and a delayed turn-off of
+the charging leg moved the gate by less than 0.2 mV at the release, but the sink still
+settled to 1 % only after 76 to 85 ns, because a charging leg wide enough to be quick slowed
+the loop's own node, and the extra stacks turning off at the release dip the stack's current
+by about 6 % for 8 ns. The gate node failed on noise: on a high-impedance node the leakage and
+gate current of the thin-oxide switches, a near-threshold PMOS used as a 100 Mohm resistor and
+a MOS capacitor set both the DC level and the noise, and vbp read 169 uV at typ. With the
+start-up device deleted, that loop still started at typ and at cold. The cut is not in the
+product. The third cut drops the filter node and lowers the flicker at its source, with larger
+loop devices and degenerated mirrors.
+
+Supply-independent reference, third cut
+---------------------------------------
+
+The third cut drops the filter node and lowers the flicker at its source. The loop's PMOS
+mirror drops 0.3 V in rppd resistors and the NMOS output mirror 0.1 V, which is all that the
+sink can spare at cold, where vbp is 0.29 V. xp1 drives the loop resistor directly, and a
+gain stage with a 0.2 pF Miller capacitor turns the loop node into the mirror's gate line. In
+the bias design bench, run by hand at the four corners, the sink read 73.2 to 74.9 uA, ibc
+23.1 to 23.9 uA, the noise of vbp 21 to 28 uV, power-down 0.10 uA at ff, 1.32 V and 85 C, and
+the loop stayed at zero without its start-up device at all four corners when en follows vdd.
+In a copy of the channel (``signoff sim`` on that copy, extracted core) the tia bench read
+56.2 nA at typ with 11.3 nA from the bias path, and the channel 2.62 mW at typ and 2.97 mW at
+fast. But the sink settled to 1 % only 91 to 95 ns after en: at the wake the gain stage pulls
+the gate line to about 0.13 V, and the line climbs back on the 4 uA of the stage's diode load
+into the Miller capacitor and the mirror gates. The precharge then stores a bias for 55 to
+66 uA, and the wake row read 109.8 ns at fast and the wake bench 104.7 ns at cold. The cut is
+not in the product.
+
 Noise stretch goal at typ
 -------------------------
 

@@ -93,24 +93,24 @@ figures, with the transistor frame on the extracted core.
 Figure                      typ       slow      cold      fast
 ==========================  ========  ========  ========  ========
 CODE                        3         6         6         1
-Z_high, ohm                 976.5     1137.2    880.3     877.9
-Z_low, ohm                  313.2     362.0     274.2     283.7
-f_high, MHz                 889       713       914       1111
-f_low, MHz                  2102      1626      1919      2573
-DEPTH, V                    0.367     0.366     0.393     0.357
-T_DETECT, ns                1.07      1.55      1.49      0.79
+Z_high, ohm                 981.8     1143.1    886.0     883.0
+Z_low, ohm                  315.2     364.3     277.3     285.4
+f_high, MHz                 900       721       930       1125
+f_low, MHz                  2088      1618      1945      2538
+DEPTH, V                    0.360     0.360     0.391     0.348
+T_DETECT, ns                1.05      1.52      1.47      0.78
 T_SHIFT, ns                 0.63      1.03      0.94      0.45
-T_SWITCH_SETTLE, ns         0.81      0.86      0.75      0.66
-T_PRECHARGE, ns             13.8      21.6      28.3      8.7
-settling, model, ns         2.498     3.424     3.166     1.887
-settling, transistors, ns   2.475     3.408     3.047     1.874
-settle_err_pct              0.93      0.46      3.91      0.65
+T_SWITCH_SETTLE, ns         0.83      0.87      0.75      0.67
+T_PRECHARGE, ns             1.7       14.6      14.6      0.9
+settling, model, ns         2.509     3.425     3.157     1.889
+settling, transistors, ns   2.494     3.436     3.057     1.895
+settle_err_pct              0.62      0.33      3.27      0.33
 ==========================  ========  ========  ========  ========
 
-In the frame the comparator and latch set the range 1.03, 1.48, 1.33 and 0.78 ns after the
-threshold crossing (typ, slow, cold, fast), where T_DETECT, taken on a 1 V/ns step through
-vth, is 1.07, 1.55, 1.49 and 0.79 ns, since the output of the frame falls faster and further
-than the step. That makes the model 0.12 ns late at cold, the largest error of the four.
+T_DETECT is taken on a 1 V/ns step through vth. In an earlier run of the same frame the
+comparator and latch set the range 0.01 to 0.16 ns sooner than T_DETECT, since the output of
+the frame falls faster and further than the step. The model is late at cold by 0.10 ns, the
+largest error of the four.
 
 Transfer curve
 --------------
@@ -124,10 +124,10 @@ of the range that ``rng`` shows. Its last run, on 2026-12-24, gave the following
 ======  =====  =================  ======================  ======================
 Corner  Code   Range changes at   Largest error, high     Largest error, low
 ======  =====  =================  ======================  ======================
-typ     3      398 uA             2.3 %                   0.9 %
-slow    6      335 uA             13.3 %                  14.3 %
-cold    6      473 uA             11.7 %                  13.1 %
-fast    1      422 uA             11.9 %                  10.2 %
+typ     3      398 uA             1.8 %                   0.3 %
+slow    6      335 uA             13.9 %                  15.1 %
+cold    6      473 uA             11.1 %                  12.2 %
+fast    1      422 uA             11.4 %                  9.6 %
 ======  =====  =================  ======================  ======================
 
 The error is the transimpedance's own offset from its nominal value at the corner, since the

@@ -29,62 +29,69 @@ The core runs from 1.08 to 1.32 V, the switch drivers from 3.0 to 3.6 V, over 0 
 
 ## Results
 
-Every figure below comes from one `make signoff` (`signoff run signoff/core.toml`, then
-`signoff run signoff/vtia.toml`), run whole on 2026-12-24 before the commit that moved the model bench's
-Icarus step onto the logic runner's (its figures were the same) and the later make target
-for mismatch outside CI, where both end in
-SIGNOFF PASS. The drawn core (vtia_core: the TIA, both feedback networks, the range switch
-with its level shifter and the comparator) is simulated from its extracted netlist. The
-wake-up block, divider, latch and the static level shifters are simulated from their
-schematics, and the sequencer runs in the transient through d_cosim. The noise figure is an
-estimate from `.noise` on the extracted core, because ngspice has no periodic noise analysis.
-Limits are the specification's, except the four rows before the model's, which are the
-project's own rows for cases of the design reviews. The datasheet (vestrange-tia datasheet, in doc/) gives
-the same figures as a reference manual, with its curves.
+Every figure below comes from one `signoff run signoff/vtia.toml`, run whole on 2026-12-24 on
+the tree of the commit that brought the start-up bench's wake after 10 us of power-down, where
+it ends in SIGNOFF PASS; `signoff run signoff/core.toml` passed on the drawn core of the same
+tree. The drawn core (vtia_core: the TIA, both feedback networks, the range switch with its
+level shifter and the comparator) is simulated from its extracted netlist. The wake-up block,
+bias leaf, divider, latch and the static level shifters are simulated from their schematics,
+and the sequencer runs in the transient through d_cosim. The noise figures are estimates from
+`.noise` on the extracted core with rfs low, because ngspice has no periodic noise analysis.
+Limits are the specification's, except the rows marked as the project's own, which cover
+cases of the design reviews and the quieter bias path. The datasheet (vestrange-tia
+datasheet, in doc/) gives the same figures as a reference manual, with its curves.
 
 | Figure (bench, netlist) | Limit | typ | slow | cold | fast | Status |
 |---|---|---|---|---|---|---|
 | trim code found at 27 C, 1.2 V and 3.3 V (tia, extracted) | printed | 3 | 6 | 6 | 1 | |
-| high-range transimpedance, dBOhm (tia, extracted) | 58 to 62 | 59.79 | 61.12 | 58.89 | 58.87 | met |
-| low-range transimpedance, dBOhm (tia, extracted) | 48 to 52 | 49.92 | 51.17 | 48.76 | 49.06 | met |
-| high-range bandwidth, MHz (tia, extracted) | at least 150 | 889 | 713 | 914 | 1111 | met |
-| high-range phase margin, deg (tia, extracted) | at least 60 | 76.2 | 76.2 | 73.3 | 76.4 | met |
-| low-range phase margin, deg (tia, extracted) | at least 45 | 58.6 | 59.3 | 59.2 | 59.5 | met |
+| high-range transimpedance, dBOhm (tia, extracted) | 58 to 62 | 59.84 | 61.16 | 58.95 | 58.92 | met |
+| low-range transimpedance, dBOhm (tia, extracted) | 48 to 52 | 49.97 | 51.23 | 48.86 | 49.11 | met |
+| high-range bandwidth, MHz (tia, extracted) | at least 150 | 900 | 721 | 930 | 1125 | met |
+| high-range phase margin, deg (tia, extracted) | at least 60 | 75.2 | 75.4 | 72.7 | 75.2 | met |
+| low-range phase margin, deg (tia, extracted) | at least 45 | 58.0 | 58.7 | 58.5 | 58.7 | met |
 | switch on-resistance over R_L (tia, extracted) | at most 0.1 | 0.038 | 0.046 | 0.038 | 0.033 | met |
-| input noise 1 kHz to 150 MHz, nA rms, from .noise (tia, extracted) | at most 90 | 67.7 | 65.5 | 69.5 | 71.1 | met |
-| settling to 2 % after the threshold crossing, ns (channel, extracted core) | at most 5 | 2.48 | 3.40 | 3.04 | 1.87 | met |
-| wake-up from en to settled output, ns (channel, extracted core) | at most 100 | 79.6 | 79.6 | 79.6 | 79.6 | met |
+| input noise 1 kHz to 150 MHz, nA rms, from .noise (tia, extracted) | at most 90 | 55.2 | 55.4 | 56.5 | 56.2 | met |
+| settling to 2 % after the threshold crossing, ns (channel, extracted core) | at most 5 | 2.49 | 3.43 | 3.05 | 1.89 | met |
+| wake-up from en to settled output, ns (channel, extracted core) | at most 100 | 79.6 | 79.6 | 79.6 | 84.6 | met |
 | function, windows of 0 to 1000 uA (channel, extracted core) | 1 | 1 | 1 | 1 | 1 | met |
-| quiescent core current, mA (channel, extracted core) | at most 3 at typ | 2.37 | 1.53 | 1.44 | 3.54 | met at typ |
-| output DC level, V (channel, extracted core) | printed | 0.549 | 0.538 | 0.580 | 0.542 | |
-| threshold depth, V (threshold, extracted core) | at most 0.45 | 0.367 | 0.366 | 0.393 | 0.357 | met |
-| threshold depth over 10 mismatch samples, V (threshold, extracted core) | at most 0.45 | 0.360 to 0.376 | | | | met |
-| power-down current, both rails, uA (pd, extracted core, fast at 85 C) | at most 2 | | | | 0.62 | met |
-| start-up in both supply orders (startup, extracted core) | 1 | 1 | 1 | 1 | 1 | met |
-| output shift after 0.6 us of 1 mA windows, mV (train, extracted core) | at most 4 | 0.62 | 1.46 | 0.85 | 0.23 | met |
-| gap-level error about 100 ns after waking under 1 mA windows, mV (wake_train, extracted core) | at most 4 | 0.17 | 1.21 | 0.93 | 0.00 | met |
-| range-return kick where a pulse 1 ns early would start, % of a 200 uA step (channel, extracted core) | at most 2 | 0.86 | 0.74 | 0.80 | 0.38 | met |
-| wake-up of the core over 10 mismatch samples, ns (wake, extracted core) | at most 100 | 65.16 to 65.18 | | | | met |
-| settling of the model against the transistors, % (model, model and extracted core) | at most 15 | 0.93 | 0.46 | 3.91 | 0.65 | met |
+| quiescent core current, mA (channel, extracted core) | at most 3 at typ | 2.24 | 1.45 | 1.43 | 3.31 | met at typ |
+| output DC level, V (channel, extracted core) | printed | 0.546 | 0.536 | 0.581 | 0.537 | |
+| threshold depth, V (threshold, extracted core) | at most 0.45 | 0.360 | 0.360 | 0.391 | 0.348 | met |
+| threshold depth over 10 mismatch samples, V (threshold, extracted core) | at most 0.45 | 0.354 to 0.369 | | | | met |
+| power-down current, both rails, uA (pd, extracted core, fast at 85 C) | at most 2 | | | | 0.74 | met |
+| start-up in both supply orders and after 10 us with en low (startup, extracted core) | 1 | 1 | 1 | 1 | 1 | met |
+| output shift after 0.6 us of 1 mA windows, mV (train, extracted core; own row) | at most 4 | 2.26 | 3.77 | 2.51 | 1.25 | met |
+| gap-level error about 100 ns after waking under 1 mA windows, mV (wake_train, extracted core; own row) | at most 4 | 0.05 | 3.16 | 1.94 | 0.89 | met |
+| range-return kick where a pulse 1 ns early would start, % of a 200 uA step (channel, extracted core; own row) | at most 2 | 0.87 | 0.66 | 0.69 | 1.06 | met |
+| wake-up of the core over 10 mismatch samples, ns (wake, extracted core; own row) | at most 100 | 66.95 to 67.35 | | | | met |
+| input noise, the project's goal, nA rms (tia, extracted; own row) | at most 60 | 55.2 | 55.4 | 56.5 | 56.2 | met |
+| input noise of the bias path, nA rms (tia, extracted; own row) | at most 15 | 4.86 | 4.29 | 4.70 | 5.45 | met |
+| window-to-window step of the dark level with the refresh, nA rms (tia, extracted; own row) | at most 20 | 12.1 | 9.3 | 11.1 | 16.9 | met |
+| high-range bandwidth, the project's goal, MHz (tia, extracted; own row) | at least 600 | 900 | 721 | 930 | 1125 | met |
+| high-range phase margin, the project's goal, deg (tia, extracted; own row) | at least 66 | 75.2 | 75.4 | 72.7 | 75.2 | met |
+| core wake-up with the earliest precharge release, ns (wake, extracted core; own row) | at most 100 | 47.9 | 48.6 | 47.6 | 65.1 | met |
+| quiescent power, both rails, mW (channel, extracted core; own goal) | at most 3.0 | 2.69 | 1.57 | 1.54 | 4.37 | open, in signoff/pending |
+| settling of the model against the transistors, % (model, model and extracted core) | at most 15 | 0.62 | 0.33 | 3.27 | 0.33 | met |
 | failures of the sequencer's testbench around the model (sequencer, RTL and model) | 0 | 0 | | | | met |
 | outputs unknown after reset, Icarus (reset, RTL) | 0 | 0 | | | | met |
 | worst setup slack at the slow library corner, 5 % derate, ns (flow, routed) | at least 0 | 0.404 | | | | met |
 | worst hold slack at the fast library corner, 5 % derate, ns (flow, routed) | at least 0 | 0.107 | | | | met |
 | violations left by detailed routing (flow, routed) | 0 | 0 | | | | met |
 
-Stretch goals: the bandwidth exceeds 300 MHz at every corner. The noise at typ is 67.7 nA
-against the 65 nA stretch goal, which is missed. The corners are typ (tt, 1.2 V, 3.3 V,
-27 C), slow (ss, 1.08 V, 3.0 V, 85 C, wcs passives), cold (ss, 1.08 V, 3.6 V, 0 C, wcs
-passives) and fast (ff, 1.32 V, 3.6 V, 0 C, bcs passives). The logic and flow rows are held
-at typ alone: the testbench and the reset test take no process corner, and the flow script
-times the slow and fast Liberty of sg13g2_stdcell itself. Three planted slips are caught: the
-divider's lower leg drawn a tenth of its length and the replica inverter's NMOS drawn a tenth
-of its width, both by the threshold row, and rel falling on the edge that opens the next
-window, by the sequencer's testbench. The replica slip moves the precharge level and the
-threshold depth that the model takes from its block benches. The core configuration carries
-three layout slips of its own (below). That run took 21.5 minutes on 8 cores, with the four transfer runs of the model beside it
-for its first five minutes, and a clean clone's `.ci/run`, with an empty HOME, took 22.7
-minutes from the first install to the last verdict.
+Stretch goals: the bandwidth exceeds 300 MHz at every corner, and the noise at typ, 55.2 nA,
+meets the 65 nA stretch goal. The corners are typ (tt, 1.2 V, 3.3 V, 27 C), slow (ss,
+1.08 V, 3.0 V, 85 C, wcs passives), cold (ss, 1.08 V, 3.6 V, 0 C, wcs passives) and fast (ff,
+1.32 V, 3.6 V, 0 C, bcs passives). The logic and flow rows are held at typ alone: the
+testbench and the reset test take no process corner, and the flow script times the slow and
+fast Liberty of sg13g2_stdcell itself. Three planted slips are caught: the divider's lower
+leg drawn a tenth of its length and the replica inverter's NMOS drawn a tenth of its width,
+both by the threshold row, and rel falling on the edge that opens the next window, by the
+sequencer's testbench. The replica slip moves the precharge level and the threshold depth
+that the model takes from its block benches. The core configuration carries three layout
+slips of its own (below). The power row is not met: the stack diode and the comparator are
+still biased by rppd sinks, which follow the supply, and three cuts of a supply-independent
+reference are recorded in Design failures; the list in signoff/pending says what is open.
+That run took 41.9 minutes on 5 of the 8 cores, beside other simulations.
 
 ### The model and the logic
 
@@ -97,8 +104,8 @@ netlist, runs one frame in the model under Icarus with the sequencer in the loop
 same frame on the transistors, and prints the difference of the two settling times over the
 transistors' own. `make transfer` runs the model over 81 window levels from 10 uA to 1 mA at
 the four corners. The range changes between 335 and 473 uA, and the reading with the nominal
-gains is off by the corner's own transimpedance error, 2.3 % in the high range at typ and up
-to 14.3 % at slow (Real-number model, section Transfer curve, run of 2026-12-24).
+gains is off by the corner's own transimpedance error, 1.8 % in the high range at typ and up
+to 15.1 % at slow (Real-number model, section Transfer curve, run of 2026-12-24).
 
 The sequencer's testbench (benches/sequencer_tb.sv) runs 1000 frames from a fixed seed
 around the sequencer and the model, with window levels from 0 to 1 mA, pulses on time or

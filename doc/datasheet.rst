@@ -24,7 +24,7 @@ window on ``rng``.
           |                           ^ set     |
           |   vpre --> divider --> comparator <-+
           |    ^
-          +<-- wake-up: bias mirror, replica inverter, precharge of in, out and the PMOS gate
+          +<-- wake-up: bias stack diode, replica inverter, precharge of in, out and the PMOS gate
 
     clk, en, win --> sequencer --> pre, rel, rfs, rdy, rng   (reads range from the latch)
     en, trim[2:0] --> static level shifters --> analog blocks directly

@@ -274,8 +274,11 @@ step, so each row that is not built says what covers it now and what will.
      - medium
      - Inverter and comparator biased from one supply-independent reference with a start-up
        path, for at most 3.0 mW at every corner.
-     - Not built. The channel bench's idd_ma at every corner (signoff run, whole) shows the
-       spread today, and the startup and powerdown rows will cover the reference.
+     - Not built. The channel bench's idd_ma and p_mw at every corner (signoff run, whole)
+       show the spread today, and power_goal is open in signoff/pending. Three cuts of the
+       reference are recorded in Design failures; the third read 2.97 mW at fast in a copy
+       of the channel but failed the wake row there. The startup and powerdown rows will
+       cover the reference.
 
 Review of the bias path after its first attempt
 -----------------------------------------------
@@ -312,8 +315,10 @@ locked row or a budget at the worst corner (T6 to T9).
      - high
      - The charge on any filter is bounded by the current that charges it during pre.
      - Not built, since the reference is not in the product. Its first cut found that a
-       filter cannot fit a 10 ns wake (Design failures, section Supply-independent
-       reference, first cut). The wake and startup rows at cold will cover it.
+       filter cannot fit a 10 ns wake, and its second cut that leakage on the filtered gate
+       sets its level and noise, so the third cut has no filter node (Design failures,
+       sections Supply-independent reference, first, second and third cut). The wake and
+       startup rows at cold will cover it.
    * - T8
      - With the inverter at 1.6 to 1.8 mA the channel draws more than 3.0 mW at fast, since
        the stack's ratio rises 7 % and the rest of the channel adds about 0.57 mA.

@@ -218,16 +218,28 @@ The third cut drops the filter node and lowers the flicker at its source. The lo
 mirror drops 0.3 V in rppd resistors and the NMOS output mirror 0.1 V, which is all that the
 sink can spare at cold, where vbp is 0.29 V. xp1 drives the loop resistor directly, and a
 gain stage with a 0.2 pF Miller capacitor turns the loop node into the mirror's gate line. In
-the bias design bench, run by hand at the four corners, the sink read 73.2 to 74.9 uA, ibc
-23.1 to 23.9 uA, the noise of vbp 21 to 28 uV, power-down 0.10 uA at ff, 1.32 V and 85 C, and
-the loop stayed at zero without its start-up device at all four corners when en follows vdd.
+its load bench at the four corners (``make reference``), the sink read 73.2 to 74.9 uA, ibc
+23.1 to 23.9 uA and the noise of vbp 21 to 28 uV. Run by hand, power-down read 0.10 uA at
+ff, 1.32 V and 85 C, and the loop stayed at zero without its start-up device at all four corners when en follows vdd.
 In a copy of the channel (``signoff sim`` on that copy, extracted core) the tia bench read
 56.2 nA at typ with 11.3 nA from the bias path, and the channel 2.62 mW at typ and 2.97 mW at
 fast. But the sink settled to 1 % only 91 to 95 ns after en: at the wake the gain stage pulls
 the gate line to about 0.13 V, and the line climbs back on the 4 uA of the stage's diode load
 into the Miller capacitor and the mirror gates. The precharge then stores a bias for 55 to
 66 uA, and the wake row read 109.8 ns at fast and the wake bench 104.7 ns at cold. The cut is
-not in the product.
+not in the product. It is kept as cells/vtia_reference.spice with its load bench
+(``make reference``), so that the next cut starts from it.
+
+Holding the loop nodes near their working levels through power-down did not help (93 ns at
+typ, by hand): the loop resistor's node starts from 0 V at the wake, and the loop itself
+rings with a period of 60 to 80 ns, overshooting that node by 0.12 V. A wider diode load on
+the gate line while pre is high and more standing current in the gain stage gave 84 to 91 ns.
+50 kohm in series with the Miller capacitor damped the loop (72.3 ns at fast and 79.7 ns at
+typ) but read 98.4 ns at cold and 109.5 ns at slow, and 100 kohm or more made it oscillate.
+With the loop damped, the sink gates (about 5 pF on 36 uA) set the pace, and a wider
+charging leg overshot by 2 to 3 % and drifted back over 80 ns. The next cut needs both a
+lower impedance at the loop resistor's node, with the compensation set at slow and cold, and
+a sink gate node that charges faster during pre.
 
 Noise stretch goal at typ
 -------------------------

@@ -6,7 +6,7 @@ CROSSING_BENCHES := tia threshold shifter
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 SHIFTER_RUNS := $(foreach corner,typ slow cold fast,build/shifter/shifter.$(corner).log)
 
-.PHONY: crossings shifter sequencer-cosim threshold-mismatch
+.PHONY: crossings shifter sequencer-cosim threshold-mismatch reference
 
 crossings: cosim $(CROSSING_RUNS)
 	@grep -h "^[a-z_]* [a-z_]*:" $(CROSSING_RUNS)
@@ -33,4 +33,13 @@ build/crossings/%.log: $(DESIGN) signoff/vtia.toml
 	$(design_run)
 
 build/shifter/%.log: $(DESIGN) signoff/vtia.toml
+	$(design_run)
+
+# the candidate supply-independent reference, on its loads, at the four sign-off corners
+REFERENCE_RUNS := $(foreach corner,typ slow cold fast,build/reference/reference.$(corner).log)
+
+reference: $(REFERENCE_RUNS)
+	@grep -h "^reference " $(REFERENCE_RUNS)
+
+build/reference/%.log: $(DESIGN) signoff/vtia.toml
 	$(design_run)

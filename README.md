@@ -184,20 +184,22 @@ rules on the core. `make crossings` runs the tia, threshold and shifter benches 
 crossing corners, `make shifter` runs the shifter bench at the four corners and
 `make sequencer-cosim` the sequencer's co-simulation deck at typ. `make threshold-mismatch`
 runs the threshold bench's ten fixed-seed mismatch samples at cold and slow, outside CI.
+`make reference` runs the candidate supply-independent reference (cells/vtia_reference.spice,
+not yet in the channel) on its loads at the four corners.
 `make model` runs the model bench at typ, and `make transfer` runs the model over window levels from 10 uA to 1 mA at the
 four corners and writes build/transfer/transfer.csv (typ) beside one record for each corner.
 `make sequencer-bench`, `make reset-test` and `make flow` run the sequencer's testbench, its
 reset test and its flow into build/. `make plots` draws the datasheet's curves into doc/ from
-a whole sign-off run and the transfer record. The crossing, shifter, co-simulation and
+a whole sign-off run and the transfer record. The crossing, shifter, co-simulation, reference and
 transfer targets use benches/design.toml, which adds the crossing corners and the design
 benches to the sign-off configuration and is not run by CI.
 
 | Path | Contents |
 |---|---|
-| cells/ | vtia_tia, vtia_switch, vtia_shifter, vtia_comparator, vtia_divider, vtia_latch, vtia_wakeup, vtia_bias, and vtia_core and vtia_channel, which only instance them. The trim legs of vtia_tia are typed out by cells/tia_strips.py and the bias stacks of vtia_wakeup by cells/wakeup_stacks.py; every other line is hand-written |
+| cells/ | vtia_tia, vtia_switch, vtia_shifter, vtia_comparator, vtia_divider, vtia_latch, vtia_wakeup, vtia_bias, and vtia_core and vtia_channel, which only instance them, and vtia_reference, the candidate bias reference that is not yet in the channel. The trim legs of vtia_tia are typed out by cells/tia_strips.py and the bias stacks of vtia_wakeup by cells/wakeup_stacks.py; every other line is hand-written |
 | layout/ | the Magic script of the core (vtia_core.tcl) and its three regions, the marker step, the rule check and the picture script |
 | rtl/ | the sequencer, its co-simulation top and the real-number model of the channel |
-| benches/ | tia, channel, threshold, wake, pd, startup, train, wake_train and core decks, the trim search, the command-bench runner, the channel record check, the model bench with its block and frame decks and its testbench, the sequencer's testbench and reset test with their runner, the shifter and sequencer design decks |
+| benches/ | tia, channel, threshold, wake, pd, startup, train, wake_train, core and reference decks, the trim search, the command-bench runner, the channel record check, the model bench with its block and frame decks and its testbench, the sequencer's testbench and reset test with their runner, the shifter and sequencer design decks |
 | flow/ | the flow script of the sequencer, its configuration, constraints and timing session |
 | signoff/ | the configurations, the locked limits and the open items |
 | tests/ | tests of the record check, the rule check, the model bench, the logic runner, the flow script and the plot script, their cases, planted faults |

@@ -4,7 +4,8 @@ usage: python3 cells/tia_strips.py
 """
 
 import os
-import re
+
+from typed_out import type_out
 
 CELL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "vtia_tia.spice")
 STRIP = "rsil w=0.5u l=31u b=0"
@@ -31,17 +32,10 @@ def chain(name, tap, strips, end):
 
 
 def main():
-    with open(CELL) as handle:
-        text = handle.read()
-    for network, (tap, legs) in LEGS.items():
-        marker = MARKER.format(network=network)
-        body = [marker] + [line for leg in legs for line in chain(leg[0], tap, leg[1], leg[2])]
-        pattern = re.compile(re.escape(marker) + r"\n(?:xr[hl][0-2]_\d+ .*\n)*")
-        if not pattern.search(text):
-            raise SystemExit(f"{CELL} has no line '{marker}'")
-        text = pattern.sub(lambda match: "\n".join(body) + "\n", text)
-    with open(CELL, "w") as handle:
-        handle.write(text)
+    blocks = [(MARKER.format(network=network),
+               [line for leg in legs for line in chain(leg[0], tap, leg[1], leg[2])])
+              for network, (tap, legs) in LEGS.items()]
+    type_out(CELL, blocks, r"xr[hl][0-2]_\d+")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@ usage: python3 cells/wakeup_stacks.py
 """
 
 import os
-import re
+
+from typed_out import type_out
 
 CELL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "vtia_wakeup.spice")
 FINGER = "vdd sg13_lv_pmos w=32u l=0.13u ng=16"
@@ -25,17 +26,8 @@ def stack(name, top):
 
 
 def main():
-    with open(CELL) as handle:
-        text = handle.read()
-    for name, top in STACKS:
-        marker = MARKER.format(name=name)
-        body = [marker] + stack(name, top)
-        pattern = re.compile(re.escape(marker) + r"\n(?:xmpb[a-z]\d+ .*\n)*")
-        if not pattern.search(text):
-            raise SystemExit(f"{CELL} has no line '{marker}'")
-        text = pattern.sub(lambda match: "\n".join(body) + "\n", text)
-    with open(CELL, "w") as handle:
-        handle.write(text)
+    blocks = [(MARKER.format(name=name), stack(name, top)) for name, top in STACKS]
+    type_out(CELL, blocks, r"xmpb[a-z]\d+")
 
 
 if __name__ == "__main__":

@@ -220,7 +220,9 @@ sink can spare at cold, where vbp is 0.29 V. xp1 drives the loop resistor direct
 gain stage with a 0.2 pF Miller capacitor turns the loop node into the mirror's gate line. In
 its load bench at the four corners (``make reference``), the sink read 73.2 to 74.9 uA, ibc
 23.1 to 23.9 uA and the noise of vbp 21 to 28 uV. Run by hand, power-down read 0.10 uA at
-ff, 1.32 V and 85 C, and the loop stayed at zero without its start-up device at all four corners when en follows vdd.
+ff, 1.32 V and 85 C. Without its start-up device the loop stayed at zero at all four corners
+when en rose with vdd, but it started when en rose after vdd, as the channel's start-up bench
+drives it, so that bench could not catch a missing start-up device.
 In a copy of the channel (``signoff sim`` on that copy, extracted core) the tia bench read
 56.2 nA at typ with 11.3 nA from the bias path, and the channel 2.62 mW at typ and 2.97 mW at
 fast. But the sink settled to 1 % only 91 to 95 ns after en: at the wake the gain stage pulls

@@ -196,7 +196,7 @@ benches to the sign-off configuration and is not run by CI.
 
 | Path | Contents |
 |---|---|
-| cells/ | vtia_tia, vtia_switch, vtia_shifter, vtia_comparator, vtia_divider, vtia_latch, vtia_wakeup, vtia_bias, and vtia_core and vtia_channel, which only instance them, and vtia_reference, the candidate bias reference that is not yet in the channel. The trim legs of vtia_tia are typed out by cells/tia_strips.py and the bias stacks of vtia_wakeup by cells/wakeup_stacks.py; every other line is hand-written |
+| cells/ | vtia_tia, vtia_switch, vtia_shifter, vtia_comparator, vtia_divider, vtia_latch, vtia_wakeup, vtia_bias, and vtia_core and vtia_channel, which only instance them, and vtia_reference, the candidate bias reference that is not yet in the channel. The trim legs of vtia_tia are typed out by cells/tia_strips.py and the bias stacks of vtia_wakeup by cells/wakeup_stacks.py, both through cells/typed_out.py; every other line is hand-written |
 | layout/ | the Magic script of the core (vtia_core.tcl) and its three regions, the marker step, the rule check and the picture script |
 | rtl/ | the sequencer, its co-simulation top and the real-number model of the channel |
 | benches/ | tia, channel, threshold, wake, pd, startup, train, wake_train, core and reference decks, the trim search, the command-bench runner, the channel record check, the model bench with its block and frame decks and its testbench, the sequencer's testbench and reset test with their runner, the shifter and sequencer design decks |

@@ -6,7 +6,8 @@ vtia start-up bench, supplies ramped in either order with en low, then en high, 
 vdd vdd 0 pwl(0 0 {(iofirst*100n)+1n} 0 {(iofirst*100n)+101n} {vdd})
 vio vddio 0 pwl(0 0 {((1-iofirst)*100n)+1n} 0 {((1-iofirst)*100n)+101n} {vddio})
 
-* enable, and in the third run low again from 420 ns for 10 us
+* enable, and in the third run low again from 420 ns for 10 us, with the host's clock and
+* window stopped from 440 ns to 10.3 us
 ven en1 0 pwl(0 0 250.5n 0 250.6n {vdd})
 vlow en0 en1 pwl(0 0 420n 0 420.1n {-relow*vdd} 10.42u {-relow*vdd} 10.4201u 0)
 ren en0 en 50
@@ -30,6 +31,8 @@ while order lt 3
   if order = 2
     alterparam iofirst=0
     alterparam relow=1
+    alterparam clkpulses=44
+    alterparam clkresume=10.3u
     reset
   end
   if order lt 2

@@ -6,10 +6,11 @@ passives. The crossings below pair them the other way, and run fast transistors 
 lowest core supply and the split process cold at the lowest core supply against the highest
 switch rail. Each block's shortest bench was run once at each of them with ``make crossings``
 on 2026-12-24, on the drawn core's extracted netlist (tia and threshold benches) and on the
-switch schematic (shifter bench). The tia bench found its own trim code at 27 C, 1.2 V and
-3.3 V for each process and passive corner, as it does at the sign-off corners. No block
-stopped working and no row was missed, so no case was added as a row. These runs predate the
-stack diode and the 2 pF coupling capacitor of the bias path and were not repeated since.
+switch schematic (shifter bench), with the stack diode, the 2 pF coupling capacitor and the
+resistor sinks of vtia_bias. The threshold bench also ran its ten mismatch samples there.
+The tia bench found its own trim code at 27 C, 1.2 V and 3.3 V for each process and passive
+corner, as it does at the sign-off corners. No block stopped working and no row was missed,
+so no case was added as a row.
 
 ======= ======== ====== ======= =====
 Name    Process  vdd    vddio   Temp
@@ -26,18 +27,19 @@ TIA core
 ======================================== ============= ======= ======= ======= =======
 Figure (tia bench)                       Limit         ss_bcs  ff_wcs  ff_hot  sf_cold
 ======================================== ============= ======= ======= ======= =======
-trim code                                              1       6       3       3
-high-range transimpedance, dBOhm         58 to 62      60.90   59.04   61.18   58.99
-low-range transimpedance, dBOhm          48 to 52      50.98   49.20   51.35   49.00
-high-range bandwidth, MHz                150 or more   772     913     680     908
-high-range phase margin, deg             60 or more    75.6    77.9    79.6    75.0
-low-range phase margin, deg              45 or more    61.0    57.0    59.7    58.4
-switch on-resistance over R_L            0.1 or less   0.048   0.033   0.038   0.036
-input noise, nA rms, from .noise         90 or less    67.3    68.5    65.4    69.0
+trim code                                              1       6       4       4
+high-range transimpedance, dBOhm         58 to 62      60.97   59.08   60.79   58.61
+low-range transimpedance, dBOhm          48 to 52      51.08   49.23   50.94   48.60
+high-range bandwidth, MHz                150 or more   820     990     796     1048
+high-range phase margin, deg             60 or more    74.0    76.2    77.6    73.4
+low-range phase margin, deg              45 or more    60.4    56.6    59.9    58.8
+switch on-resistance over R_L            0.1 or less   0.048   0.032   0.040   0.038
+input noise, nA rms, from .noise         90 or less    56.2    55.1    56.5    57.8
 ======================================== ============= ======= ======= ======= =======
 
-The least margin is the low range at ff_hot, 0.65 dB below its upper limit, where the trim
-found at 27 C meets the full rsil temperature drift to 85 C.
+The least margin is at sf_cold, where both ranges lie 0.6 dB above their lower limits with
+the code found at 27 C. The input noise stays within the project's 60 nA goal at every
+crossing corner.
 
 Threshold chain
 ---------------
@@ -45,16 +47,17 @@ Threshold chain
 ======================================== ============= ======= ======= ======= =======
 Figure (threshold bench)                 Limit         ss_bcs  ff_wcs  ff_hot  sf_cold
 ======================================== ============= ======= ======= ======= =======
-threshold depth, V                       0.45 or less  0.372   0.349   0.309   0.387
-static hysteresis, mV                                  18.9    18.1    15.5    19.6
-comparator delay at 1 V/ns, ns                         1.32    0.72    0.94    1.11
-latch delay, ns                                        0.21    0.09    0.14    0.17
+threshold depth, V                       0.45 or less  0.365   0.340   0.299   0.382
+threshold depth, 10 mismatch samples, V  0.45 or less  0.374   0.351   0.309   0.391
+static hysteresis, mV                                  18.5    17.7    14.9    19.3
+comparator delay at 1 V/ns, ns                         1.29    0.70    0.92    1.09
+latch delay, ns                                        0.21    0.09    0.14    0.16
 ======================================== ============= ======= ======= ======= =======
 
-The comparator delay at ss_bcs is over the 0.8 ns of the switching budget, as it is at the
-slow sign-off corner (1.33 ns), and is recorded in the design failures. The threshold at
-ff_hot is the shallowest of all corners, 0.31 V, still deeper than the 0.245 V peak of a
-200 uA pulse at slow.
+The mismatch row gives the deepest of the ten samples. The comparator delay at ss_bcs is
+over the 0.8 ns of the switching budget, as it is at the slow sign-off corner (1.31 ns), and
+is recorded in the design failures. The threshold at ff_hot is the shallowest of all
+corners, 0.30 V, still deeper than the 0.245 V peak of a 200 uA pulse at slow.
 
 Range switch and level shifter
 ------------------------------

@@ -525,7 +525,9 @@ gate, the input and ``out`` rest at vss, so the coupling capacitor keeps
 almost its working charge. ``en`` reaches
 these blocks directly, so the power-down state does not wait for a clock, and the sequencer
 is held in reset with ``pre`` and ``rel`` high. Both rails together draw 0.74 uA at fast and
-85 C with the photodiode at its 10 uA base.
+85 C with the photodiode at its 10 uA base. The host may stop ``clk`` and ``win`` while ``en`` is low.
+The start-up bench stops both through its 10 us of power-down and starts them again 120 ns
+before ``en`` rises.
 
 When ``en`` rises, the analog blocks power up at once. The precharge switches hold the input
 and ``out`` at ``vpre``, which a 1/32 replica of the inverter sets at its trip point, and

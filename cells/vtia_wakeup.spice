@@ -73,19 +73,22 @@ xmnr vpre vpre vss vss sg13_lv_nmos w=4u l=0.13u         ; one finger of 32, vpr
 * precharge of in and out
 * with in and out both on vpre the inverter is diode-connected at its own trip point,
 * so release starts within a few mV of the operating point
-xpin in pre vpre vss sg13_lv_nmos w=4u l=0.13u
-xpip in preb vpre vdd sg13_lv_pmos w=8u l=0.13u
+* xpin and xpip are three times the first cut's: a 1 mA window that ends 5 ns before the
+* release moves in, and through xcc pg and vbp, less, so the stored bias is nearer its level
+xpin in pre vpre vss sg13_lv_nmos w=12u l=0.13u
+xpip in preb vpre vdd sg13_lv_pmos w=24u l=0.13u
 xpon out pre vpre vss sg13_lv_nmos w=4u l=0.13u
 xpop out preb vpre vdd sg13_lv_pmos w=8u l=0.13u
 
 * precharge of the pmos gate
-xpgn pg pre vbp vss sg13_lv_nmos w=4u l=0.13u            ; with the diode, 1.5 ns into xcc
-xpgp pg preb vbp vdd sg13_lv_pmos w=8u l=0.13u
+xpgn pg pre vbp vss sg13_lv_nmos w=12u l=0.13u           ; holds pg on vbp against that window's kick
+xpgp pg preb vbp vdd sg13_lv_pmos w=24u l=0.13u
 
 * bias refresh
-* the rppd leg on the gate side lengthens the time constant to about 20 ns at typ, so the
-* frame-to-frame step of the gate's kT/C stays small, and it smooths the switch's edges
-xrfr pg rfv vss rppd w=1u l=4u b=0                       ; 1.1 kohm
+* the rppd leg on the gate side lengthens the time constant, so the refresh samples the bias
+* reference's wideband noise on vbp over a narrower band, and it smooths the switch's edges;
+* a longer leg corrects pg more slowly after the wake (wake_train)
+xrfr pg rfv vss rppd w=1u l=10u b=0                      ; 2.7 kohm; 2.2 kohm left 19.8 na of refresh step at fast
 xrfn rfv rfs vbp vss sg13_lv_nmos w=1u l=0.13u            ; small, so its edges move pg little
 xrfp rfv rfsb vbp vdd sg13_lv_pmos w=2u l=0.13u
 

@@ -32,7 +32,8 @@ window on ``rng``.
 The inverter's NMOS gate is tied to the input. The PMOS gate is coupled to the input through
 a 2 pF cap_cmim and biased through a 0.5 Mohm rhigh resistor from the bias diode of the
 wake-up block, a series stack of the inverter PMOS's own finger, so that both devices amplify
-at the lowest supply. An sg13_hv NMOS header between vdd
+at the lowest supply. A supply-independent reference on rppd (vtia_bias) sinks the stack's
+current and the comparator's bias, so that the core's current varies little over the corners (1.91 to 2.23 mA, sign-off run). An sg13_hv NMOS header between vdd
 and the inverter cuts the core off in power-down. Both feedback networks carry a 3-bit
 trim, set once for each die at test. The drawn core (vtia_core) holds the TIA, both
 networks, the range switch with its level shifter, and the comparator.
@@ -42,9 +43,9 @@ Operation
 
 The host raises ``win`` for one clock cycle in every 20 ns frame, and the photodiode pulse
 arrives at the start of that window. A pulse that drives ``out`` below the threshold, about
-0.37 V below the precharge level ``vpre``, moves the channel to the low range, which settles
+0.36 V below the precharge level ``vpre``, moves the channel to the low range, which settles
 within 5 ns of the crossing. Smaller pulses are read in the high range. The boundary lies at
-398 uA at typ, 335 uA at slow, 473 uA at cold and 422 uA at fast (transfer run), so every
+376 uA at typ, 355 uA at slow, 501 uA at cold and 398 uA at fast (transfer run), so every
 pulse of up to 200 uA is read in the high range at every corner. On
 the clock edge that closes the window the sequencer captures the latch, and ``rng`` shows
 that range one cycle later. The host samples ``out`` on the same edge and divides the step
@@ -128,10 +129,10 @@ the real-number SystemVerilog model. The run column refers to the runs below.
 =============  ================================================================================
 Run            Command and record
 =============  ================================================================================
-sign-off       ``signoff run signoff/vtia.toml``, whole, on 2026-12-24
+sign-off       ``signoff run signoff/vtia.toml``, whole, on 2026-12-25
 shifter        ``make shifter`` (Crossing corners, section Range switch and level shifter)
 co-simulation  ``make sequencer-cosim`` at typ on 2026-12-24 (Sequencer timing, section Co-simulation check)
-transfer       ``make transfer`` on 2026-12-24
+transfer       ``make transfer`` on 2026-12-25
 =============  ================================================================================
 
 .. list-table::
@@ -147,41 +148,41 @@ transfer       ``make transfer`` on 2026-12-24
      - Source
      - Run
    * - High-range transimpedance at 1 MHz
-     - 58.92
-     - 59.84
-     - 61.16
+     - 58.69
+     - 59.83
+     - 60.89
      - dBOhm
      - 58 to 62
      - extracted core
      - sign-off
    * - Low-range transimpedance at 1 MHz
-     - 48.86
-     - 49.97
-     - 51.23
+     - 48.74
+     - 49.93
+     - 51.05
      - dBOhm
      - 48 to 52
      - extracted core
      - sign-off
    * - High-range -3 dB bandwidth
-     - 721
-     - 900
-     - 1125
+     - 694
+     - 881
+     - 1066
      - MHz
      - 150 min
      - extracted core
      - sign-off
    * - High-range loop phase margin
-     - 72.7
-     - 75.2
-     - 75.4
+     - 73.0
+     - 74.9
+     - 76.7
      - deg
      - 60 min
      - extracted core
      - sign-off
    * - Low-range loop phase margin
-     - 58.0
-     - 58.0
-     - 58.7
+     - 57.4
+     - 58.1
+     - 58.9
      - deg
      - 45 min
      - extracted core
@@ -189,135 +190,135 @@ transfer       ``make transfer`` on 2026-12-24
    * - Range switch on-resistance over R_L
      - 0.033
      - 0.038
-     - 0.046
+     - 0.049
      -
      - 0.1 max
      - extracted core
      - sign-off
    * - Input noise, high range, 1 kHz to 150 MHz (1)
-     - 55.2
-     - 55.2
-     - 56.5
+     - 56.3
+     - 56.3
+     - 58.4
      - nA rms
      - 90 max
      - extracted core
      - sign-off
    * - Input noise of the bias path, high range (1)
-     - 4.29
-     - 4.86
-     - 5.45
+     - 8.70
+     - 11.07
+     - 12.98
      - nA rms
      - 15 max (3)
      - extracted core
      - sign-off
    * - Window-to-window step of the dark level with the refresh acting (4)
-     - 9.3
+     - 9.8
      - 12.1
-     - 16.9
+     - 18.4
      - nA rms
      - 20 max (3)
      - extracted core
      - sign-off
    * - Settling to 2 % after the threshold crossing
-     - 1.89
-     - 2.49
-     - 3.43
+     - 2.10
+     - 2.56
+     - 3.54
      - ns
      - 5 max
      - extracted core
      - sign-off
    * - Wake-up, en to settled output
+     - 79.55
      - 79.57
-     - 79.57
-     - 84.56
+     - 79.61
      - ns
      - 100 max
      - extracted core
      - sign-off
    * - Core wake-up with the earliest precharge release
-     - 47.6
-     - 47.9
-     - 65.1
+     - 45.7
+     - 45.8
+     - 46.1
      - ns
      - 100 max (3)
      - extracted core
      - sign-off
    * - Quiescent core current, no photocurrent (2)
-     - 1.43
-     - 2.24
-     - 3.31
+     - 1.91
+     - 2.15
+     - 2.23
      - mA
      - 3 max at typ
      - extracted core
      - sign-off
    * - Quiescent power, both rails, no photocurrent (2)
-     - 1.54
-     - 2.69
-     - 4.37
+     - 2.07
+     - 2.59
+     - 2.94
      - mW
-     - 3.0 max (3), open
+     - 3.0 max (3)
      - extracted core
      - sign-off
    * - Power-down current, both rails, fast at 85 C
      -
      -
-     - 0.74
+     - 0.87
      - uA
      - 2 max
      - extracted core
      - sign-off
    * - Output DC level, untrimmed
-     - 0.536
-     - 0.546
-     - 0.581
+     - 0.505
+     - 0.542
+     - 0.607
      - V
      -
      - extracted core
      - sign-off
    * - Threshold depth below vpre
-     - 0.348
-     - 0.360
-     - 0.391
+     - 0.323
+     - 0.356
+     - 0.409
      - V
      - 0.45 max
      - extracted core
      - sign-off
    * - Threshold depth, 10 mismatch samples at typ
-     - 0.354
+     - 0.347
      -
-     - 0.369
+     - 0.368
      - V
      - 0.45 max
      - extracted core
      - sign-off
    * - Core wake-up from the precharge, 10 mismatch samples at typ
-     - 66.95
+     - 65.33
      -
-     - 67.35
+     - 65.36
      - ns
      - 100 max
      - extracted core
      - sign-off
    * - Output shift after 0.6 us of 1 mA windows
-     - 1.25
-     - 2.26
-     - 3.77
+     - 1.36
+     - 1.56
+     - 2.12
      - mV
      - 4 max
      - extracted core
      - sign-off
    * - Gap-level error 100 ns after waking under 1 mA windows
-     - 0.05
-     - 0.05
-     - 3.16
+     - 0.23
+     - 0.72
+     - 1.38
      - mV
      - 4 max
      - extracted core
      - sign-off
    * - Range-return kick, in parts of a 200 uA step
-     - 0.66
-     - 0.87
-     - 1.06
+     - 0.63
+     - 0.83
+     - 1.34
      - %
      - 2 max
      - extracted core
@@ -325,7 +326,7 @@ transfer       ``make transfer`` on 2026-12-24
    * - Trim code found at 27 C, 1.2 V and 3.3 V
      - 1
      - 3
-     - 6
+     - 7
      -
      -
      - extracted core
@@ -347,9 +348,9 @@ transfer       ``make transfer`` on 2026-12-24
      - schematic
      - shifter
    * - Settling time, model against transistors
-     - 0.33
-     - 0.62
-     - 3.27
+     - 0.05
+     - 0.05
+     - 5.72
      - %
      - 15 max
      - model
@@ -360,13 +361,12 @@ is open and the PMOS gate is held by its bias resistor alone. ngspice has no per
 analysis. The typical value meets the specification's stretch goal of 65 nA. See `Noise`_
 for the contributions.
 
-(2) The inverter's stack diode and the comparator are biased by rppd sinks, which follow
-vdd, so the current is held to its limit at typ only. The minimum is at cold and the maximum
-at fast. The supply-independent reference that would hold the power within 3.0 mW at fast is
-not yet in the channel.
+(2) The inverter's stack diode and the comparator are biased from the supply-independent
+reference (vtia_bias), so the current changes little over the corners; the power follows
+the supply. The minimum is at slow and the maximum at fast. The specification holds the
+current at typ only; the project's power row holds at every corner.
 
-(3) A row of the project, beyond the specification. The power row is open: it is listed in
-signoff/pending and is printed by every run.
+(3) A row of the project, beyond the specification.
 
 (4) Estimated by the tia bench from kT/C of the PMOS gate node and the ``.noise`` of vbp
 within the refresh switch's bandwidth, for the part of the gate charge that the 5 ns
@@ -374,8 +374,8 @@ refresh renews in each frame (see `Noise`_).
 
 The channel reads every window correctly at all four corners (windows of 0, 10, 100, 200
 and 1000 uA, with pulses 1 ns early, on time and 1 ns late), and it starts up at all four
-corners with the supplies ramped in either order, and again after ``en`` has been low for
-10 us. The high-range bandwidth meets the
+corners with the supplies ramped in either order, again after ``en`` has been low for
+10 us, and from the bias reference's zero-current state with the supplies and ``en`` up. The high-range bandwidth meets the
 specification's stretch goal of 300 MHz at every corner.
 
 Noise
@@ -385,29 +385,29 @@ The input noise is estimated from ``.noise`` on the extracted core from 1 kHz to
 with ``rfs`` low. The tia bench sums the noise of each device to the output, refers it to
 the input through the high range's transimpedance, and groups the devices by the nets that
 they touch, so that the fingers and strips that Magic extracts from one schematic device
-fall into one group. The five largest groups at typ and at cold, the corner with the most
+fall into one group. The five largest groups at typ and at fast, the corner with the most
 noise, are given below (sign-off run), as root-sum-square parts of the total.
 
-===================================================  =======  =======  =======
-Group                                                typ      cold     Unit
-===================================================  =======  =======  =======
-R_H network, with its trim legs                      47.9     48.5     nA rms
-inverter (NMOS, PMOS and the sg13_hv header)         19.1     20.7     nA rms
-PMOS gate (bias resistor, kT/C of the 2 pF xcc)      17.7     18.4     nA rms
-sg13_hv trim and range switches                      5.2      5.9      nA rms
-bias path (stack diode and its sink)                 4.9      4.7      nA rms
-total, all groups                                    55.2     56.5     nA rms
-===================================================  =======  =======  =======
+=========================================================  =======  =======  =======
+Group                                                      typ      fast     Unit
+=========================================================  =======  =======  =======
+R_H network, with its trim legs                            48.0     48.8     nA rms
+inverter (NMOS, PMOS and the sg13_hv header)               19.3     20.0     nA rms
+PMOS gate (bias resistor, kT/C of the 2 pF xcc)            17.9     21.0     nA rms
+bias path (reference, stack diode and its sink)            11.1     13.0     nA rms
+sg13_hv trim and range switches                            5.2      3.4      nA rms
+total, all groups                                          56.3     58.4     nA rms
+=========================================================  =======  =======  =======
 
-R_L and its legs add 3.9 nA at typ and 4.5 nA at cold, and every other device less than
+R_L and its legs add 3.9 nA at typ and 2.8 nA at fast, and every other device less than
 1 nA.
 
-While ``rfs`` is high, the refresh switch and a 1.1 kohm rppd join the PMOS gate to vbp for
+While ``rfs`` is high, the refresh switch and a 2.7 kohm rppd join the PMOS gate to vbp for
 5 ns of each frame, so part of the gate node's charge is renewed in every frame and the dark
 level steps from window to window. The tia bench estimates the step from kT/C of the gate
 node and the ``.noise`` of vbp within the switch's bandwidth, each scaled by the part of the
-charge that one refresh renews, and refers it to the input. It reads 12.1 nA at typ, 9.3 nA
-at slow, 11.1 nA at cold and 16.9 nA at fast (sign-off run), where the stronger switch
+charge that one refresh renews, and refers it to the input. It reads 12.1 nA at typ, 9.8 nA
+at slow, 11.3 nA at cold and 18.4 nA at fast (sign-off run), where the stronger switch
 renews more of the charge in each frame. kT/C is the larger term at every corner.
 
 Timing
@@ -520,11 +520,11 @@ Power-down and wake-up
 
 With ``en`` low the sg13_hv header cuts the inverter from vdd, an lv clamp takes the
 photocurrent from the input to vss, the range latch is held reset and the range switch gate
-sits at vss. The comparator bias, the divider and the bias sinks are off, and vbp, the PMOS
+sits at vss. The bias reference, the comparator bias and the divider are off, and vbp, the PMOS
 gate, the input and ``out`` rest at vss, so the coupling capacitor keeps
 almost its working charge. ``en`` reaches
 these blocks directly, so the power-down state does not wait for a clock, and the sequencer
-is held in reset with ``pre`` and ``rel`` high. Both rails together draw 0.74 uA at fast and
+is held in reset with ``pre`` and ``rel`` high. Both rails together draw 0.87 uA at fast and
 85 C with the photodiode at its 10 uA base. The host may stop ``clk`` and ``win`` while ``en`` is low.
 The start-up bench stops both through its 10 us of power-down and starts them again 120 ns
 before ``en`` rises.
@@ -533,14 +533,16 @@ When ``en`` rises, the analog blocks power up at once. The precharge switches ho
 and ``out`` at ``vpre``, which a 1/32 replica of the inverter sets at its trip point, and
 hold the PMOS gate at its bias. While ``pre`` is high, three more stacks join the stack
 diode and a threefold sink joins its sink, so vbp keeps its level at a quarter of its
-impedance. The inverter is then diode-connected at its own operating point. The sequencer releases the
+impedance. The bias reference starts through its start-up device and, with its extra sinks
+and a charging leg on while ``pre`` is high, brings its sink within 1 % of its final current
+39 to 48 ns after ``en`` rises over the corners (bias bench, ``make bias``). The inverter is then diode-connected at its own operating point. The sequencer releases the
 precharge late in a gap, on the falling edge after a window-closing edge, so that a pulse in
 flight does not disturb the stored bias. ``rdy`` rises on the second rising edge after that.
-The output settles within 79.6 to 84.6 ns of the rise of ``en`` over the corners, against
+The output settles within 79.6 ns of the rise of ``en`` at every corner, against
 the 100 ns of the specification. With the earliest release that the sequencer allows, the
-core wakes within 65.1 ns at every corner (wake bench, sign-off run).
+core wakes within 46.1 ns at every corner (wake bench, sign-off run).
 
-In every frame ``rfs`` closes a small switch and a 1.1 kohm rppd from the PMOS gate to its
+In every frame ``rfs`` closes a small switch and a 2.7 kohm rppd from the PMOS gate to its
 bias for the last 5 ns of the gap. A train of bright pulses would otherwise move the mean of
 the input and shift the stored bias. The refresh renews part of the gate's charge in each
 frame, which sets the window-to-window step of the dark level given in `Noise`_.
@@ -549,34 +551,34 @@ Typical curves
 --------------
 
 The curves below are drawn by ``make plots`` from the records of the sign-off run of
-2026-12-24 and from the model's transfer record. The transistor curves are at the typ
+2026-12-25 and from the model's transfer record. The transistor curves are at the typ
 corner with trim code 3.
 
 .. figure:: response.png
 
    Transimpedance against frequency in both ranges, extracted core (tia bench, sign-off run
-   of 2026-12-24).
+   of 2026-12-25).
 
 .. figure:: switch.png
 
    Output, threshold and range latch around a 1 mA window that opens at 220 ns, extracted
-   core (channel bench, sign-off run of 2026-12-24).
+   core (channel bench, sign-off run of 2026-12-25).
 
 .. figure:: noise.png
 
    Input-referred noise density of the high range, estimated from ``.noise`` on the
-   extracted core (tia bench, sign-off run of 2026-12-24).
+   extracted core (tia bench, sign-off run of 2026-12-25).
 
 .. figure:: transfer.png
 
    Transfer curve and reading error of the real-number model at typ. The
    reading is the output step divided by the nominal transimpedance of its range (transfer
-   run of 2026-12-24).
+   run of 2026-12-25).
 
-In the transfer run at typ the range changes at 398 uA, and the largest reading error is
-1.8 % in the high range and 0.3 % in the low range. At the other corners the range changes
-between 335 and 473 uA, and the reading error follows the transimpedance's own offset from
-its nominal value, up to 15.1 % at slow (Real-number model, section Transfer curve).
+In the transfer run at typ the range changes at 376 uA, and the largest reading error is
+1.9 % in the high range and 0.8 % in the low range. At the other corners the range changes
+between 355 and 501 uA, and the reading error follows the transimpedance's own offset from
+its nominal value, up to 13.7 % at cold (Real-number model, section Transfer curve).
 
 Layout
 ------

@@ -219,7 +219,7 @@ Review of the third stage
 
 A fourth set of cases was found by reading the plan for the bias path, the 40 dBOhm step and
 the drawn macro against the signed-off netlists and figures. Each is numbered as in the
-review (T1 to T5). T3 and T4 are built, T5 is not, and T1 and T2 belong to the 40 dBOhm
+review (T1 to T5). T3 to T5 are built, and T1 and T2 belong to the 40 dBOhm
 step, so each row that is not built says what covers it now and what will.
 
 .. list-table::
@@ -274,11 +274,11 @@ step, so each row that is not built says what covers it now and what will.
      - medium
      - Inverter and comparator biased from one supply-independent reference with a start-up
        path, for at most 3.0 mW at every corner.
-     - Not built. The channel bench's idd_ma and p_mw at every corner (signoff run, whole)
-       show the spread today, and power_goal is open in signoff/pending. Three cuts of the
-       reference are recorded in Design failures; the third read 2.97 mW at fast in a copy
-       of the channel but failed the wake row there. The startup and powerdown rows will
-       cover the reference.
+     - The channel bench's p_mw in the power_goal row and the startup, powerdown, wake and
+       wake_early rows at every corner; the startup bench's fourth run, which lets the loop
+       go from its zero-current state with the supplies and en up, and the planted fault
+       bias_no_startup, which the startup row catches there. Three cuts before the fourth
+       are recorded in Design failures.
 
 Review of the bias path after its first attempt
 -----------------------------------------------
@@ -314,21 +314,22 @@ locked row or a budget at the worst corner (T6 to T9).
        300 ns.
      - high
      - The charge on any filter is bounded by the current that charges it during pre.
-     - Not built, since the reference is not in the product. Its first cut found that a
-       filter cannot fit a 10 ns wake, and its second cut that leakage on the filtered gate
-       sets its level and noise, so the third cut has no filter node (Design failures,
-       sections Supply-independent reference, first, second and third cut). The wake and
-       startup rows at cold will cover it.
+     - The reference has no filter node: its first cut found that a filter cannot fit a
+       10 ns wake, and its second that leakage on the filtered gate sets its level and noise
+       (Design failures, sections Supply-independent reference). The wake, wake_early and
+       startup rows at cold cover the wake of the fourth cut, which is in the channel.
    * - T8
      - With the inverter at 1.6 to 1.8 mA the channel draws more than 3.0 mW at fast, since
        the stack's ratio rises 7 % and the rest of the channel adds about 0.57 mA.
      - medium
-     - The stack sets the inverter near 1.5 to 1.7 mA at typ. The power budget waits for the
-       reference, and the bandwidth and phase margin are held as rows at every corner.
-     - bw_goal and stability_goal at every corner. power_goal is open in signoff/pending.
+     - The stack and a flat 72 uA sink from the reference set the inverter's bias, and the
+       bandwidth and phase margin are held as rows at every corner.
+     - power_goal, bw_goal and stability_goal at every corner.
    * - T9
      - Scaling the first refresh-step estimate as one term pushed xcc to 3 pF, into T6.
      - low
      - Each term is printed apart (refresh_ktc_na, refresh_vbp_na). xcc is 2 pF and a
-       1.1 kohm rppd on the gate side of the refresh switch lengthens its time constant.
+       2.7 kohm rppd on the gate side of the refresh switch lengthens its time constant,
+       against the reference's wideband noise on vbp (Design failures, section Refresh step
+       with the bias reference).
      - refresh_step at every corner, with its terms.

@@ -218,7 +218,7 @@ The third cut drops the filter node and lowers the flicker at its source. The lo
 mirror drops 0.3 V in rppd resistors and the NMOS output mirror 0.1 V, which is all that the
 sink can spare at cold, where vbp is 0.29 V. xp1 drives the loop resistor directly, and a
 gain stage with a 0.2 pF Miller capacitor turns the loop node into the mirror's gate line. In
-its load bench at the four corners (``make reference``), the sink read 73.2 to 74.9 uA, ibc
+its load bench at the four corners, the sink read 73.2 to 74.9 uA, ibc
 23.1 to 23.9 uA and the noise of vbp 21 to 28 uV. Run by hand, power-down read 0.10 uA at
 ff, 1.32 V and 85 C. Without its start-up device the loop stayed at zero at all four corners
 when en rose with vdd, but it started when en rose after vdd, as the channel's start-up bench
@@ -229,8 +229,7 @@ fast. But the sink settled to 1 % only 91 to 95 ns after en: at the wake the gai
 the gate line to about 0.13 V, and the line climbs back on the 4 uA of the stage's diode load
 into the Miller capacitor and the mirror gates. The precharge then stores a bias for 55 to
 66 uA, and the wake row read 109.8 ns at fast and the wake bench 104.7 ns at cold. The cut is
-not in the product. It is kept as cells/vtia_reference.spice with its load bench
-(``make reference``), so that the next cut starts from it.
+not in the product.
 
 Holding the loop nodes near their working levels through power-down did not help (93 ns at
 typ, by hand): the loop resistor's node starts from 0 V at the wake, and the loop itself
@@ -242,6 +241,84 @@ With the loop damped, the sink gates (about 5 pF on 36 uA) set the pace, and a w
 charging leg overshot by 2 to 3 % and drifted back over 80 ns. The next cut needs both a
 lower impedance at the loop resistor's node, with the compensation set at slow and cold, and
 a sink gate node that charges faster during pre.
+
+Supply-independent reference, fourth cut
+----------------------------------------
+
+The fourth cut found the loop's slow mode in three places. The 0.8 Mohm supply-slope resistor
+was 777 um2 of rppd on the loop resistor's node and is now rhigh. The charging leg shared the
+loop's head switch and dropped its rail by 24 mV at slow, which the loop had to follow back
+after the release, so the leg has a head switch of its own. The leg also turned off slowly
+and now stops with pre. A second gain stage and diode load, on only while pre is high, keep
+the gate line's pole in place against the leg's gates, and the Miller capacitor is 0.1 pF in
+series with 25 kohm, chosen at the worst corner before the release. Most of the extra sinks
+stop with pre, and nine units release slowly to take the charge that the extra stacks push
+into vbp after their switches open. With 25 sink units the sink was within 1 % of its final
+value 33 to 46 ns after en at the four corners in its load bench, but the channel drew
+3.03 mW at fast (channel bench on a copy), so the sink has 24 units (72.7 uA at typ, 70.6 to
+72.7 uA over the corners) and its extra sinks 72. With them the sink settles to 1 % 33 to
+56 ns after en, the latest at slow, and the release of the precharge still moves it by more
+than 1 % for a few ns (``make bias``). This cut is the reference of the channel.
+
+Without its start-up device the fourth cut still started in every supply order that the
+start-up bench drove, at typ, slow, cold and fast (startup bench on a patched copy), and also
+with en tied to vdd (a design deck at typ and cold on the patched copy): through a long
+power-down the gain node drifts up on leakage, and a supply ramp lifts it through the Miller
+capacitor, so the loop leaves its zero-current state without help. A start-up that held the
+loop at zero without the device at every corner made the settling 110 to 125 ns at slow in
+the runs by hand and was not kept. The start-up bench gained a fourth run instead: supplies
+and en up from t=0, and the loop's nodes held in the zero-current state for the initial point
+and let go. The loop stays there without the device (vbp 0.21 V below vdd at typ, on the
+patched copy) and leaves it with the device, so the planted fault is caught by the start-up
+row.
+
+Refresh step with the bias reference
+------------------------------------
+
+With the fourth cut of the reference in the channel, refresh_step read 22.9 nA at fast
+against 20 nA, with slow 11.3 and cold 13.2 nA (tia bench, signoff run). A noise deck of vbp
+at fast, run by hand, read 35 uV from 1 kHz to 1 MHz and 75 uV from 1 to 11 MHz: the
+spectrum is flat near 28 nV/sqrt(Hz) up to the output diode's pole near 4 MHz, and its
+largest sources are the reference's 50 kohm loop resistor and the mirror's degeneration,
+mirrored about eight times into the sinks. The resistor sinks that the reference replaced
+gave 4.5 nA of the step from vbp, the reference 16.2 nA. The refresh switch samples this
+noise up to its own bandwidth, so the rppd leg on the gate side went from 1.1 to 2.2 kohm,
+which read 19.8 nA at fast (tia bench at fast), too close to the row, and then to 3.3 kohm:
+17.8 nA at fast, with bright_train at 0.62 mV at slow (train bench at slow, each on a copy
+with the new leg). The 4.23 mV that bright_train read at slow with 2.2 kohm in the section
+above was with the resistor sinks; with the reference's sink the baseline read 0.54 mV at
+slow with 2.2 kohm. The longer leg then failed the wake under a train (next section), and
+the leg is 2.7 kohm.
+
+Wake under a train with the bias reference
+------------------------------------------
+
+With the reference in the channel, wake_train read 4.96 mV at slow against 4 mV with the
+1.1 kohm refresh leg, 5.60 mV with 2.2 kohm and 6.05 mV with 3.3 kohm (wake_train bench at
+slow on copies); the resistor sinks had read 3.07 mV in the same deck. A copy of the deck
+that prints vbp and pg showed why, at slow: the precharge is released 5 ns after a 1 mA
+window, whose kick through xcc still held pg 17 mV below vbp and vbp 20 mV below its level,
+and the sinks, now current sources, no longer steady vbp as the resistors did. The reference
+itself was also still 1 % high 50 ns after the wake. The refresh corrects the stored error
+only in the last 5 ns of each gap, so it was still 17 mV on pg 40 ns after the release. A
+2 pF capacitor on the sink's gate cancelled the error at slow (1.2 mV) but slowed the
+sink's settling to 147 ns at slow and 178 ns at cold in the bias bench, and with 1.5 pF
+wake_early read 125 ns at slow and cold against 100 ns, so it was not kept. Twice the
+precharge switches of in and pg brought the error to 3.89 mV with 2.2 kohm, and three times
+with the reference's zero resistor at 50 kohm, which lowers its overshoot at slow, to 3.21 mV
+(deck at slow on copies). The channel has these switches, the 50 kohm zero resistor and a
+2.7 kohm leg between the two aims.
+
+Power-down current of the bias reference
+----------------------------------------
+
+The first whole sign-off run with the fourth cut read 169 uA in power-down at fast and 85 C
+against 2 uA (pd bench). The sequencer holds pre high while en is low, but the bias bench
+had driven pre low through its power-down, so the reference's second gain stage, whose foot
+switched on pre alone, was on there: with the gain node held high it pulled the gate line
+down against xgateoff. The stage's foot now also needs en, and the bias bench holds pre high
+whenever en is low, as the sequencer does; power-down then read 0.87 uA at fast and 85 C (pd
+bench on the channel).
 
 Noise stretch goal at typ
 -------------------------

@@ -86,30 +86,30 @@ own as settle_err_pct.
 Agreement
 ---------
 
-The last whole sign-off run (``signoff run signoff/vtia.toml``, 2026-12-24) gave these
+The last whole sign-off run (``signoff run signoff/vtia.toml``, 2026-12-25) gave these
 figures, with the transistor frame on the extracted core.
 
 ==========================  ========  ========  ========  ========
 Figure                      typ       slow      cold      fast
 ==========================  ========  ========  ========  ========
-CODE                        3         6         6         1
-Z_high, ohm                 981.8     1143.1    886.0     883.0
-Z_low, ohm                  315.2     364.3     277.3     285.4
-f_high, MHz                 900       721       930       1125
-f_low, MHz                  2088      1618      1945      2538
-DEPTH, V                    0.360     0.360     0.391     0.348
-T_DETECT, ns                1.05      1.52      1.47      0.78
+CODE                        3         7         7         1
+Z_high, ohm                 980.3     1107.6    859.7     875.5
+Z_low, ohm                  313.8     356.9     273.5     278.4
+f_high, MHz                 881       694       909       1066
+f_low, MHz                  2001      1728      2140      2207
+DEPTH, V                    0.356     0.375     0.409     0.323
+T_DETECT, ns                1.08      1.50      1.46      0.86
 T_SHIFT, ns                 0.63      1.03      0.94      0.45
-T_SWITCH_SETTLE, ns         0.83      0.87      0.75      0.67
-T_PRECHARGE, ns             1.7       14.6      14.6      0.9
-settling, model, ns         2.509     3.425     3.157     1.889
-settling, transistors, ns   2.494     3.436     3.057     1.895
-settle_err_pct              0.62      0.33      3.27      0.33
+T_SWITCH_SETTLE, ns         0.86      1.05      0.69      0.75
+T_PRECHARGE, ns             24.1      35.8      31.9      25.5
+settling, model, ns         2.559     3.575     3.085     2.057
+settling, transistors, ns   2.560     3.540     2.918     2.103
+settle_err_pct              0.05      0.96      5.72      2.19
 ==========================  ========  ========  ========  ========
 
 T_DETECT is taken on a 1 V/ns step through vth. In an earlier run of the same frame the
 comparator and latch set the range 0.01 to 0.16 ns sooner than T_DETECT, since the output of
-the frame falls faster and further than the step. The model is late at cold by 0.10 ns, the
+the frame falls faster and further than the step. The model is late at cold by 0.17 ns, the
 largest error of the four.
 
 Transfer curve
@@ -119,20 +119,20 @@ Transfer curve
 over 81 window levels from 10 uA to 1 mA, spaced evenly on a log scale, with the sequencer in
 the loop. The host's reading is taken at the window-closing edge as the output's step below
 its level before the window, divided by the nominal transimpedance (1000 ohm or 316.2 ohm)
-of the range that ``rng`` shows. Its last run, on 2026-12-24, gave the following.
+of the range that ``rng`` shows. Its last run, on 2026-12-25, gave the following.
 
 ======  =====  =================  ======================  ======================
 Corner  Code   Range changes at   Largest error, high     Largest error, low
 ======  =====  =================  ======================  ======================
-typ     3      398 uA             1.8 %                   0.3 %
-slow    6      335 uA             13.9 %                  15.1 %
-cold    6      473 uA             11.1 %                  12.2 %
-fast    1      422 uA             11.4 %                  9.6 %
+typ     3      376 uA             1.9 %                   0.8 %
+slow    7      355 uA             10.4 %                  12.7 %
+cold    7      501 uA             13.7 %                  13.4 %
+fast    1      398 uA             12.1 %                  11.8 %
 ======  =====  =================  ======================  ======================
 
 The error is the transimpedance's own offset from its nominal value at the corner, since the
 model is linear in each range. The trim is set at 27 C, so at slow (85 C) and cold (0 C) the
 reading carries the rsil temperature coefficient, and at fast its remaining process spread.
 A host that needs a better reading calibrates the gain of each range at its temperature. The
-range changes between 335 and 473 uA, so that every window up to 200 uA is read in the high
-range and every window from 500 uA in the low range. No level failed to read.
+range changes between 355 and 501 uA, so that every window up to 200 uA is read in the high
+range and every window above 501 uA in the low range. No level failed to read.

@@ -6,7 +6,7 @@ CROSSING_BENCHES := tia threshold shifter
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 SHIFTER_RUNS := $(foreach corner,typ slow cold fast,build/shifter/shifter.$(corner).log)
 
-.PHONY: crossings shifter sequencer-cosim threshold-mismatch reference
+.PHONY: crossings shifter sequencer-cosim threshold-mismatch bias
 
 crossings: cosim $(CROSSING_RUNS)
 	@grep -h "^[a-z_]* [a-z_]*:" $(CROSSING_RUNS)
@@ -35,11 +35,11 @@ build/crossings/%.log: $(DESIGN) signoff/vtia.toml
 build/shifter/%.log: $(DESIGN) signoff/vtia.toml
 	$(design_run)
 
-# the candidate supply-independent reference, on its loads, at the four sign-off corners
-REFERENCE_RUNS := $(foreach corner,typ slow cold fast,build/reference/reference.$(corner).log)
+# the bias leaf on its loads, at the four sign-off corners
+BIAS_RUNS := $(foreach corner,typ slow cold fast,build/bias/bias.$(corner).log)
 
-reference: $(REFERENCE_RUNS)
-	@grep -h "^reference " $(REFERENCE_RUNS)
+bias: $(BIAS_RUNS)
+	@grep -h "^bias " $(BIAS_RUNS)
 
-build/reference/%.log: $(DESIGN) signoff/vtia.toml
+build/bias/%.log: $(DESIGN) signoff/vtia.toml
 	$(design_run)

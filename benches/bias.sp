@@ -1,5 +1,4 @@
-vtia reference bench, the candidate supply-independent reference with its stack and comparator loads, a power-down of 10 us, then a wake
-.include $ROOT/cells/vtia_reference.spice
+vtia bias bench, the supply-independent reference with its stack and comparator loads, a power-down of 10 us, then a wake
 .param tpd=10u
 
 .subckt stack8 top bot vdd
@@ -19,12 +18,13 @@ vcell vdd vddcell 0
 vground vsscell 0 0
 
 * enable and precharge: a first wake at 100 ns, power-down from 400 ns, the second wake after tpd
+* pre is high whenever en is low, as the sequencer holds it, and falls 64 ns after each wake
 * the dc values hold the channel awake for the noise analysis
 ven en 0 dc {vdd} pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 {400n+tpd} 0 {400.1n+tpd} {vdd})
-vpre pre 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 164n {vdd} 164.1n 0 {400n+tpd} 0 {400.1n+tpd} {vdd} {464n+tpd} {vdd} {464.1n+tpd} 0)
-vpreb preb 0 dc {vdd} pwl(0 {vdd} 100n {vdd} 100.1n 0 164n 0 164.1n {vdd} {400n+tpd} {vdd} {400.1n+tpd} 0 {464n+tpd} 0 {464.1n+tpd} {vdd})
+vpre pre 0 dc 0 pwl(0 {vdd} 164n {vdd} 164.1n 0 400n 0 400.1n {vdd} {464n+tpd} {vdd} {464.1n+tpd} 0)
+vpreb preb 0 dc {vdd} pwl(0 0 164n 0 164.1n {vdd} 400n {vdd} 400.1n 0 {464n+tpd} 0 {464.1n+tpd} {vdd})
 
-xreference vbp ibc pre en vddcell vsscell vtia_reference
+xbias vbp ibc pre en vddcell vsscell vtia_bias
 
 * stack diode of the inverter, always on, with its own top switch like the extra stacks
 xinvn enb en 0 0 sg13_lv_nmos w=0.5u l=0.13u
@@ -92,6 +92,10 @@ meas tran isfirst avg vstack#branch from=350n to=390n
 * settling after the second wake
 let error = abs(vstack#branch - isfinal)/abs(isfinal)
 meas tran tsettle when error=0.01 cross=last from=$&twake
+* settling before pre releases at 64 ns
+let trelease = twake + 63.9e-9
+let late = time * (error gt 0.01) * (time lt trelease)
+let tsettlepre = vecmax(late)
 
 let is_ua = isfinal*1e6
 let is_first_ua = isfirst*1e6
@@ -104,7 +108,8 @@ let itotal_ua = -itotal*1e6
 let vbp_v = vbpfinal
 let vbp_pre_v = vbppre
 let settle_ns = (tsettle - twake)*1e9
-print is_ua is_first_ua is_pre_ua is_leg_pre_ua ic_ua tail_ua iref_ua itotal_ua vbp_v vbp_pre_v settle_ns pd_ua
+let settle_pre_ns = (tsettlepre - twake)*1e9
+print is_ua is_first_ua is_pre_ua is_leg_pre_ua ic_ua tail_ua iref_ua itotal_ua vbp_v vbp_pre_v settle_ns settle_pre_ns pd_ua
 
 * noise of vbp with the stack as load, en high and pre low
 delete all

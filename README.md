@@ -29,8 +29,8 @@ The core runs from 1.08 to 1.32 V, the switch drivers from 3.0 to 3.6 V, over 0 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/vtia.toml`, run whole on 2026-12-24 on
-the tree of the commit that brought the start-up bench's wake after 10 us of power-down, where
+Every figure below comes from one `signoff run signoff/vtia.toml`, run whole on 2026-12-25 on
+the tree of the commit that put the supply-independent bias reference into the channel, where
 it ends in SIGNOFF PASS; `signoff run signoff/core.toml` passed on the drawn core of the same
 tree. The drawn core (vtia_core: the TIA, both feedback networks, the range switch with its
 level shifter and the comparator) is simulated from its extracted netlist. The wake-up block,
@@ -43,55 +43,56 @@ datasheet, in doc/) gives the same figures as a reference manual, with its curve
 
 | Figure (bench, netlist) | Limit | typ | slow | cold | fast | Status |
 |---|---|---|---|---|---|---|
-| trim code found at 27 C, 1.2 V and 3.3 V (tia, extracted) | printed | 3 | 6 | 6 | 1 | |
-| high-range transimpedance, dBOhm (tia, extracted) | 58 to 62 | 59.84 | 61.16 | 58.95 | 58.92 | met |
-| low-range transimpedance, dBOhm (tia, extracted) | 48 to 52 | 49.97 | 51.23 | 48.86 | 49.11 | met |
-| high-range bandwidth, MHz (tia, extracted) | at least 150 | 900 | 721 | 930 | 1125 | met |
-| high-range phase margin, deg (tia, extracted) | at least 60 | 75.2 | 75.4 | 72.7 | 75.2 | met |
-| low-range phase margin, deg (tia, extracted) | at least 45 | 58.0 | 58.7 | 58.5 | 58.7 | met |
-| switch on-resistance over R_L (tia, extracted) | at most 0.1 | 0.038 | 0.046 | 0.038 | 0.033 | met |
-| input noise 1 kHz to 150 MHz, nA rms, from .noise (tia, extracted) | at most 90 | 55.2 | 55.4 | 56.5 | 56.2 | met |
-| settling to 2 % after the threshold crossing, ns (channel, extracted core) | at most 5 | 2.49 | 3.43 | 3.05 | 1.89 | met |
-| wake-up from en to settled output, ns (channel, extracted core) | at most 100 | 79.6 | 79.6 | 79.6 | 84.6 | met |
+| trim code found at 27 C, 1.2 V and 3.3 V (tia, extracted) | printed | 3 | 7 | 7 | 1 | |
+| high-range transimpedance, dBOhm (tia, extracted) | 58 to 62 | 59.83 | 60.89 | 58.69 | 58.85 | met |
+| low-range transimpedance, dBOhm (tia, extracted) | 48 to 52 | 49.93 | 51.05 | 48.74 | 48.89 | met |
+| high-range bandwidth, MHz (tia, extracted) | at least 150 | 881 | 694 | 909 | 1066 | met |
+| high-range phase margin, deg (tia, extracted) | at least 60 | 74.9 | 76.7 | 74.8 | 73.0 | met |
+| low-range phase margin, deg (tia, extracted) | at least 45 | 58.1 | 57.8 | 57.4 | 58.9 | met |
+| switch on-resistance over R_L (tia, extracted) | at most 0.1 | 0.038 | 0.049 | 0.039 | 0.033 | met |
+| input noise 1 kHz to 150 MHz, nA rms, from .noise (tia, extracted) | at most 90 | 56.3 | 56.6 | 57.2 | 58.4 | met |
+| settling to 2 % after the threshold crossing, ns (channel, extracted core) | at most 5 | 2.56 | 3.54 | 2.92 | 2.10 | met |
+| wake-up from en to settled output, ns (channel, extracted core) | at most 100 | 79.6 | 79.6 | 79.6 | 79.6 | met |
 | function, windows of 0 to 1000 uA (channel, extracted core) | 1 | 1 | 1 | 1 | 1 | met |
-| quiescent core current, mA (channel, extracted core) | at most 3 at typ | 2.24 | 1.45 | 1.43 | 3.31 | met at typ |
-| output DC level, V (channel, extracted core) | printed | 0.546 | 0.536 | 0.581 | 0.537 | |
-| threshold depth, V (threshold, extracted core) | at most 0.45 | 0.360 | 0.360 | 0.391 | 0.348 | met |
-| threshold depth over 10 mismatch samples, V (threshold, extracted core) | at most 0.45 | 0.354 to 0.369 | | | | met |
-| power-down current, both rails, uA (pd, extracted core, fast at 85 C) | at most 2 | | | | 0.74 | met |
-| start-up in both supply orders and after 10 us with en low (startup, extracted core) | 1 | 1 | 1 | 1 | 1 | met |
-| output shift after 0.6 us of 1 mA windows, mV (train, extracted core; own row) | at most 4 | 2.26 | 3.77 | 2.51 | 1.25 | met |
-| gap-level error about 100 ns after waking under 1 mA windows, mV (wake_train, extracted core; own row) | at most 4 | 0.05 | 3.16 | 1.94 | 0.89 | met |
-| range-return kick where a pulse 1 ns early would start, % of a 200 uA step (channel, extracted core; own row) | at most 2 | 0.87 | 0.66 | 0.69 | 1.06 | met |
-| wake-up of the core over 10 mismatch samples, ns (wake, extracted core; own row) | at most 100 | 66.95 to 67.35 | | | | met |
-| input noise, the project's goal, nA rms (tia, extracted; own row) | at most 60 | 55.2 | 55.4 | 56.5 | 56.2 | met |
-| input noise of the bias path, nA rms (tia, extracted; own row) | at most 15 | 4.86 | 4.29 | 4.70 | 5.45 | met |
-| window-to-window step of the dark level with the refresh, nA rms (tia, extracted; own row) | at most 20 | 12.1 | 9.3 | 11.1 | 16.9 | met |
-| high-range bandwidth, the project's goal, MHz (tia, extracted; own row) | at least 600 | 900 | 721 | 930 | 1125 | met |
-| high-range phase margin, the project's goal, deg (tia, extracted; own row) | at least 66 | 75.2 | 75.4 | 72.7 | 75.2 | met |
-| core wake-up with the earliest precharge release, ns (wake, extracted core; own row) | at most 100 | 47.9 | 48.6 | 47.6 | 65.1 | met |
-| quiescent power, both rails, mW (channel, extracted core; own goal) | at most 3.0 | 2.69 | 1.57 | 1.54 | 4.37 | open, in signoff/pending |
-| settling of the model against the transistors, % (model, model and extracted core) | at most 15 | 0.62 | 0.33 | 3.27 | 0.33 | met |
+| quiescent core current, mA (channel, extracted core) | at most 3 at typ | 2.15 | 1.91 | 2.03 | 2.23 | met at typ |
+| output DC level, V (channel, extracted core) | printed | 0.542 | 0.558 | 0.607 | 0.505 | |
+| threshold depth, V (threshold, extracted core) | at most 0.45 | 0.356 | 0.375 | 0.409 | 0.323 | met |
+| threshold depth over 10 mismatch samples, V (threshold, extracted core) | at most 0.45 | 0.347 to 0.368 | | | | met |
+| power-down current, both rails, uA (pd, extracted core, fast at 85 C) | at most 2 | | | | 0.87 | met |
+| start-up in both supply orders, after 10 us with en low and from the reference's zero-current state (startup, extracted core) | 1 | 1 | 1 | 1 | 1 | met |
+| output shift after 0.6 us of 1 mA windows, mV (train, extracted core; own row) | at most 4 | 1.56 | 2.12 | 1.38 | 1.36 | met |
+| gap-level error about 100 ns after waking under 1 mA windows, mV (wake_train, extracted core; own row) | at most 4 | 0.72 | 1.38 | 0.70 | 0.23 | met |
+| range-return kick where a pulse 1 ns early would start, % of a 200 uA step (channel, extracted core; own row) | at most 2 | 0.83 | 0.63 | 0.72 | 1.34 | met |
+| wake-up of the core over 10 mismatch samples, ns (wake, extracted core; own row) | at most 100 | 65.33 to 65.36 | | | | met |
+| input noise, the project's goal, nA rms (tia, extracted; own row) | at most 60 | 56.3 | 56.6 | 57.2 | 58.4 | met |
+| input noise of the bias path, nA rms (tia, extracted; own row) | at most 15 | 11.07 | 9.31 | 8.70 | 12.98 | met |
+| window-to-window step of the dark level with the refresh, nA rms (tia, extracted; own row) | at most 20 | 12.1 | 9.8 | 11.3 | 18.4 | met |
+| high-range bandwidth, the project's goal, MHz (tia, extracted; own row) | at least 600 | 881 | 694 | 909 | 1066 | met |
+| high-range phase margin, the project's goal, deg (tia, extracted; own row) | at least 66 | 74.9 | 76.7 | 74.8 | 73.0 | met |
+| core wake-up with the earliest precharge release, ns (wake, extracted core; own row) | at most 100 | 45.8 | 46.1 | 46.0 | 45.7 | met |
+| quiescent power, both rails, mW (channel, extracted core; own goal) | at most 3.0 | 2.59 | 2.07 | 2.19 | 2.94 | met |
+| settling of the model against the transistors, % (model, model and extracted core) | at most 15 | 0.05 | 0.96 | 5.72 | 2.19 | met |
 | failures of the sequencer's testbench around the model (sequencer, RTL and model) | 0 | 0 | | | | met |
 | outputs unknown after reset, Icarus (reset, RTL) | 0 | 0 | | | | met |
 | worst setup slack at the slow library corner, 5 % derate, ns (flow, routed) | at least 0 | 0.404 | | | | met |
 | worst hold slack at the fast library corner, 5 % derate, ns (flow, routed) | at least 0 | 0.107 | | | | met |
 | violations left by detailed routing (flow, routed) | 0 | 0 | | | | met |
 
-Stretch goals: the bandwidth exceeds 300 MHz at every corner, and the noise at typ, 55.2 nA,
+Stretch goals: the bandwidth exceeds 300 MHz at every corner, and the noise at typ, 56.3 nA,
 meets the 65 nA stretch goal. The corners are typ (tt, 1.2 V, 3.3 V, 27 C), slow (ss,
 1.08 V, 3.0 V, 85 C, wcs passives), cold (ss, 1.08 V, 3.6 V, 0 C, wcs passives) and fast (ff,
 1.32 V, 3.6 V, 0 C, bcs passives). The logic and flow rows are held at typ alone: the
 testbench and the reset test take no process corner, and the flow script times the slow and
-fast Liberty of sg13g2_stdcell itself. Three planted slips are caught: the divider's lower
+fast Liberty of sg13g2_stdcell itself. Four planted slips are caught: the divider's lower
 leg drawn a tenth of its length and the replica inverter's NMOS drawn a tenth of its width,
-both by the threshold row, and rel falling on the edge that opens the next window, by the
-sequencer's testbench. The replica slip moves the precharge level and the threshold depth
+both by the threshold row, the bias reference's start-up device left out, by the startup
+row, and rel falling on the edge that opens the next window, by the sequencer's testbench. The replica slip moves the precharge level and the threshold depth
 that the model takes from its block benches. The core configuration carries three layout
-slips of its own (below). The power row is not met: the stack diode and the comparator are
-still biased by rppd sinks, which follow the supply, and three cuts of a supply-independent
-reference are recorded in Design failures; the list in signoff/pending says what is open.
-That run took 41.9 minutes on 5 of the 8 cores, beside other simulations.
+slips of its own (below). The stack diode's sink and the comparator's bias come from a
+supply-independent reference on rppd (vtia_bias, the fourth cut; the three before it are
+recorded in Design failures), so the power row is met at every corner; the list in
+signoff/pending says what is open. That run took 44.5 minutes on the 8 cores, beside other
+simulations.
 
 ### The model and the logic
 
@@ -103,9 +104,9 @@ of these figures from block decks run at the same corner through the corner's he
 netlist, runs one frame in the model under Icarus with the sequencer in the loop, runs the
 same frame on the transistors, and prints the difference of the two settling times over the
 transistors' own. `make transfer` runs the model over 81 window levels from 10 uA to 1 mA at
-the four corners. The range changes between 335 and 473 uA, and the reading with the nominal
-gains is off by the corner's own transimpedance error, 1.8 % in the high range at typ and up
-to 15.1 % at slow (Real-number model, section Transfer curve, run of 2026-12-24).
+the four corners. The range changes between 355 and 501 uA, and the reading with the nominal
+gains is off by the corner's own transimpedance error, 1.9 % in the high range at typ and up
+to 13.7 % at cold (Real-number model, section Transfer curve, run of 2026-12-25).
 
 The sequencer's testbench (benches/sequencer_tb.sv) runs 1000 frames from a fixed seed
 around the sequencer and the model, with window levels from 0 to 1 mA, pulses on time or
@@ -184,22 +185,21 @@ rules on the core. `make crossings` runs the tia, threshold and shifter benches 
 crossing corners, `make shifter` runs the shifter bench at the four corners and
 `make sequencer-cosim` the sequencer's co-simulation deck at typ. `make threshold-mismatch`
 runs the threshold bench's ten fixed-seed mismatch samples at cold and slow, outside CI.
-`make reference` runs the candidate supply-independent reference (cells/vtia_reference.spice,
-not yet in the channel) on its loads at the four corners.
+`make bias` runs the bias leaf (the supply-independent reference) on its loads at the four corners.
 `make model` runs the model bench at typ, and `make transfer` runs the model over window levels from 10 uA to 1 mA at the
 four corners and writes build/transfer/transfer.csv (typ) beside one record for each corner.
 `make sequencer-bench`, `make reset-test` and `make flow` run the sequencer's testbench, its
 reset test and its flow into build/. `make plots` draws the datasheet's curves into doc/ from
-a whole sign-off run and the transfer record. The crossing, shifter, co-simulation, reference and
+a whole sign-off run and the transfer record. The crossing, shifter, co-simulation, bias and
 transfer targets use benches/design.toml, which adds the crossing corners and the design
 benches to the sign-off configuration and is not run by CI.
 
 | Path | Contents |
 |---|---|
-| cells/ | vtia_tia, vtia_switch, vtia_shifter, vtia_comparator, vtia_divider, vtia_latch, vtia_wakeup, vtia_bias, and vtia_core and vtia_channel, which only instance them, and vtia_reference, the candidate bias reference that is not yet in the channel. The trim legs of vtia_tia are typed out by cells/tia_strips.py and the bias stacks of vtia_wakeup by cells/wakeup_stacks.py, both through cells/typed_out.py; every other line is hand-written |
+| cells/ | vtia_tia, vtia_switch, vtia_shifter, vtia_comparator, vtia_divider, vtia_latch, vtia_wakeup, vtia_bias, and vtia_core and vtia_channel, which only instance them. The trim legs of vtia_tia are typed out by cells/tia_strips.py and the bias stacks of vtia_wakeup by cells/wakeup_stacks.py, both through cells/typed_out.py; every other line is hand-written |
 | layout/ | the Magic script of the core (vtia_core.tcl) and its three regions, the marker step, the rule check and the picture script |
 | rtl/ | the sequencer, its co-simulation top and the real-number model of the channel |
-| benches/ | tia, channel, threshold, wake, pd, startup, train, wake_train, core and reference decks, the trim search, the command-bench runner, the channel record check, the model bench with its block and frame decks and its testbench, the sequencer's testbench and reset test with their runner, the shifter and sequencer design decks |
+| benches/ | tia, channel, threshold, wake, pd, startup, train, wake_train, core and bias decks, the trim search, the command-bench runner, the channel record check, the model bench with its block and frame decks and its testbench, the sequencer's testbench and reset test with their runner, the shifter and sequencer design decks |
 | flow/ | the flow script of the sequencer, its configuration, constraints and timing session |
 | signoff/ | the configurations, the locked limits and the open items |
 | tests/ | tests of the record check, the rule check, the model bench, the logic runner, the flow script and the plot script, their cases, planted faults |

@@ -93,7 +93,10 @@ First review
      - One channel deck per corner prints wake, settle, function and quiescent figures. The
        threshold deck runs without the TIA and carries the mismatch samples. The planted
        fault aims at the short tia deck.
-     - CI log of each landing.
+     - CI log of each landing. Not held since the bias reference went in: the planted fault
+       bias_no_startup runs the start-up deck, with its 10 us power-down, at four corners,
+       and the clean-clone CI took 40.2 minutes (vtia rows 27.3, faults 12.1). A short deck
+       for the zero-current start is the next step.
 
 One finding of the first review was rejected. It held that a configuration of kind models
 cannot judge the drawn core's DRC, LVS and extraction. The plan gives the drawn core a

@@ -178,7 +178,11 @@ From a fresh clone:
     make channel    # the main job: draws the core and runs the channel bench at typ
     make test       # own tests, own rule check, then signoff/core.toml and signoff/vtia.toml, then the open items
 
-`.ci/run` installs what is missing and calls `make test`. `make tia` runs the small-signal
+`.ci/run` installs what is missing and calls `make test`. On the tree of the commit that put
+the bias reference into the channel it passed in a fresh clone in 40.2 minutes on 8 cores,
+over the 30 minutes that the project aims at: the vtia configuration's rows took 27.3
+minutes and its planted faults 12.1, since the start-up fault runs the long start-up deck
+(Design review, section First review, case 9). `make tia` runs the small-signal
 bench at typ. `make layout` draws the core into build/gds, `make wiring` prints the extracted
 wiring capacitance of out and in, and `make rules` measures LU.b and the wide-metal spacing
 rules on the core. `make crossings` runs the tia, threshold and shifter benches at the four

@@ -1,6 +1,6 @@
 """Runs the sequencer's own bench around the model, or its reset test, under Icarus and prints its figure.
 
-Called by signoff as a command bench: python3 benches/logic.py sequencer|reset [FOLDER]
+Called by signoff as a command bench: python3 benches/logic.py sequencer|static_trim|reset [FOLDER]
 """
 
 import os
@@ -14,6 +14,11 @@ BENCHES = {
     "sequencer": {
         "top": "vtia_sequencer_bench",
         "sources": ["benches/sequencer_tb.sv", "rtl/vtia_model.sv", "rtl/vtia_sequencer.sv"],
+        "figure": "failures",
+    },
+    "static_trim": {
+        "top": "vtia_static_trim_bench",
+        "sources": ["benches/static_trim_tb.sv", "rtl/vtia_model.sv", "rtl/vtia_sequencer.sv"],
         "figure": "failures",
     },
     "reset": {

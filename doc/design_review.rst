@@ -336,3 +336,24 @@ locked row or a budget at the worst corner (T6 to T9).
        against the reference's wideband noise on vbp (Design failures, section Refresh step
        with the bias reference).
      - refresh_step at every corner, with its terms.
+
+Faults filed after sign-off
+---------------------------
+
+Faults of the signed-off IP met in use, each with its fix and what covers it (U1 onward).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With trim held static from its declaration, the model's output stayed at its dark
+       level and the range never set.
+     - low
+     - The trim scale is a continuous assignment.
+     - static_trim bench, model_static_trim row.

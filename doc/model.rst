@@ -38,7 +38,10 @@ V_FLOOR to VDD, the output follows a single pole:
     s(n)  = (1 + k * CODE) / (1 + k * n)
 
 Z_r and f_r are the transimpedance at 1 MHz and the -3 dB frequency of the range at the code
-CODE, and k is the conductance that each code adds, relative to the network at code 0. The
+CODE, and k is the conductance that each code adds, relative to the network at code 0.
+s(n) is a continuous assignment, so it holds from time zero also for a trim that never
+changes, such as a variable declared with its value (static-trim bench,
+benches/static_trim_tb.sv, model_static_trim row). The
 comparator and the latch set ``range`` a time T_DETECT after ``out`` falls below
 V_PRE - DEPTH, unless ``rel`` is high or ``en`` low, which always win. The range switch
 closes T_SHIFT after ``range`` rises and opens T_SHIFT after it falls. For T_SWITCH_SETTLE

@@ -63,7 +63,7 @@ module vtia_model #(
   logic gate;
 
   // legs of weight 1, 2 and 4 add conductance in equal steps
-  always @* scale = (1.0 + TRIM_STEP * CODE) / (1.0 + TRIM_STEP * trim);
+  assign scale = (1.0 + TRIM_STEP * CODE) / (1.0 + TRIM_STEP * trim);
 
   assign threshold = V_PRE - DEPTH;
 

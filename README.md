@@ -39,7 +39,11 @@ and the sequencer runs in the transient through d_cosim. The noise figures are e
 `.noise` on the extracted core with rfs low, because ngspice has no periodic noise analysis.
 Limits are the specification's, except the rows marked as the project's own, which cover
 cases of the design reviews and the quieter bias path. The datasheet (vestrange-tia
-datasheet, in doc/) gives the same figures as a reference manual, with its curves.
+datasheet, in doc/) gives the same figures as a reference manual, with its curves, except
+the static-trim row, whose figure is from `signoff sim
+signoff/vtia.toml static_trim --corner typ` on the tree of the commit that made the model's
+trim scale a continuous assignment, where the model bench at typ read the same 0.05 % as
+below.
 
 | Figure (bench, netlist) | Limit | typ | slow | cold | fast | Status |
 |---|---|---|---|---|---|---|
@@ -73,6 +77,7 @@ datasheet, in doc/) gives the same figures as a reference manual, with its curve
 | quiescent power, both rails, mW (channel, extracted core; own goal) | at most 3.0 | 2.59 | 2.07 | 2.19 | 2.94 | met |
 | settling of the model against the transistors, % (model, model and extracted core) | at most 15 | 0.05 | 0.96 | 5.72 | 2.19 | met |
 | failures of the sequencer's testbench around the model (sequencer, RTL and model) | 0 | 0 | | | | met |
+| failures of the model with trim held static from its declaration, one 1 mA window (static_trim, RTL and model; own row) | 0 | 0 | | | | met |
 | outputs unknown after reset, Icarus (reset, RTL) | 0 | 0 | | | | met |
 | worst setup slack at the slow library corner, 5 % derate, ns (flow, routed) | at least 0 | 0.404 | | | | met |
 | worst hold slack at the fast library corner, 5 % derate, ns (flow, routed) | at least 0 | 0.107 | | | | met |
@@ -82,7 +87,7 @@ Stretch goals: the bandwidth exceeds 300 MHz at every corner, and the noise at t
 meets the 65 nA stretch goal. The corners are typ (tt, 1.2 V, 3.3 V, 27 C), slow (ss,
 1.08 V, 3.0 V, 85 C, wcs passives), cold (ss, 1.08 V, 3.6 V, 0 C, wcs passives) and fast (ff,
 1.32 V, 3.6 V, 0 C, bcs passives). The logic and flow rows are held at typ alone: the
-testbench and the reset test take no process corner, and the flow script times the slow and
+testbenches and the reset test take no process corner, and the flow script times the slow and
 fast Liberty of sg13g2_stdcell itself. Four planted slips are caught: the divider's lower
 leg drawn a tenth of its length and the replica inverter's NMOS drawn a tenth of its width,
 both by the threshold row, the bias reference's start-up device left out, by the startup
@@ -111,7 +116,11 @@ to 13.7 % at cold (Real-number model, section Transfer curve, run of 2026-12-25)
 The sequencer's testbench (benches/sequencer_tb.sv) runs 1000 frames from a fixed seed
 around the sequencer and the model, with window levels from 0 to 1 mA, pulses on time or
 1 ns early or late, and 33 wake-ups with en rising in either cycle of the frame, and checks
-pre, rel, rfs, rdy and rng at their numbered edges of Sequencer timing. The reset test
+pre, rel, rfs, rdy and rng at their numbered edges of Sequencer timing. The static-trim
+bench (benches/static_trim_tb.sv) holds the model's trim in a variable declared with its
+value, which reaches the model with no event at time zero, and checks that one 1 mA window
+on time sets the range, steps the output by the low range's 0.310 V at the window-closing
+edge and is reported on rng. The reset test
 (benches/reset_tb.sv) runs the sequencer alone in Icarus, with en low and every other input
 at X, 0 and 1, the clock running or stopped, and counts every output left at X or Z. The
 flow script (flow/run.py) takes the sequencer through the stock OpenROAD-flow-scripts flow on
@@ -192,8 +201,8 @@ runs the threshold bench's ten fixed-seed mismatch samples at cold and slow, out
 `make bias` runs the bias leaf (the supply-independent reference) on its loads at the four corners.
 `make model` runs the model bench at typ, and `make transfer` runs the model over window levels from 10 uA to 1 mA at the
 four corners and writes build/transfer/transfer.csv (typ) beside one record for each corner.
-`make sequencer-bench`, `make reset-test` and `make flow` run the sequencer's testbench, its
-reset test and its flow into build/. `make plots` draws the datasheet's curves into doc/ from
+`make sequencer-bench`, `make static-trim`, `make reset-test` and `make flow` run the
+sequencer's testbench, the static-trim bench, the reset test and the flow into build/. `make plots` draws the datasheet's curves into doc/ from
 a whole sign-off run and the transfer record. The crossing, shifter, co-simulation, bias and
 transfer targets use benches/design.toml, which adds the crossing corners and the design
 benches to the sign-off configuration and is not run by CI.
@@ -203,7 +212,7 @@ benches to the sign-off configuration and is not run by CI.
 | cells/ | vtia_tia, vtia_switch, vtia_shifter, vtia_comparator, vtia_divider, vtia_latch, vtia_wakeup, vtia_bias, and vtia_core and vtia_channel, which only instance them. The trim legs of vtia_tia are typed out by cells/tia_strips.py and the bias stacks of vtia_wakeup by cells/wakeup_stacks.py, both through cells/typed_out.py; every other line is hand-written |
 | layout/ | the Magic script of the core (vtia_core.tcl) and its three regions, the marker step, the rule check and the picture script |
 | rtl/ | the sequencer, its co-simulation top and the real-number model of the channel |
-| benches/ | tia, channel, threshold, wake, pd, startup, train, wake_train, core and bias decks, the trim search, the command-bench runner, the channel record check, the model bench with its block and frame decks and its testbench, the sequencer's testbench and reset test with their runner, the shifter and sequencer design decks |
+| benches/ | tia, channel, threshold, wake, pd, startup, train, wake_train, core and bias decks, the trim search, the command-bench runner, the channel record check, the model bench with its block and frame decks and its testbench, the sequencer's testbench, the static-trim bench and the reset test with their runner, the shifter and sequencer design decks |
 | flow/ | the flow script of the sequencer, its configuration, constraints and timing session |
 | signoff/ | the configurations, the locked limits and the open items |
 | tests/ | tests of the record check, the rule check, the model bench, the logic runner, the flow script and the plot script, their cases, planted faults |

@@ -43,10 +43,13 @@ Operation
 
 The host raises ``win`` for one clock cycle in every 20 ns frame, and the photodiode pulse
 arrives at the start of that window. A pulse that drives ``out`` below the threshold, about
-0.36 V below the precharge level ``vpre``, moves the channel to the low range, which settles
-within 5 ns of the crossing. Smaller pulses are read in the high range. The boundary lies at
-376 uA at typ, 355 uA at slow, 501 uA at cold and 398 uA at fast (transfer run), so every
-pulse of up to 200 uA is read in the high range at every corner. On
+0.36 V below the precharge level ``vpre``, moves the channel to the low range. Smaller
+pulses are read in the high range. The boundary lies at 376 uA at typ, 355 uA at slow,
+501 uA at cold and 398 uA at fast (transfer run), so every pulse of up to 200 uA is read in
+the high range at every corner. A 1 mA pulse settles within 5 ns of the crossing at every
+corner. A pulse just above the boundary trips the comparator with little overdrive, so the
+range changes later, and the output can settle more than 5 ns after the crossing or after
+the window closes. On
 the clock edge that closes the window the sequencer captures the latch, and ``rng`` shows
 that range one cycle later. The host samples ``out`` on the same edge and divides the step
 below the dark level by the transimpedance of the range on ``rng``. The latch is released
@@ -82,7 +85,10 @@ Absolute maximum ratings
 
 No stress case beyond the recommended range below has been simulated, so no separate
 absolute maximum ratings are given. Inside the IP the device limits of the SG13G2 Open Source
-Process Specification apply. The lv devices of the level shifters see at most 0.98 V at
+Process Specification apply. This does not hold in the bias reference. At each edge of ``pre``
+the gate charge of the 20 um pull-down in vtia_bias drives its drain node (preslow) beyond
+both rails, so xslowp and xslown carry more than 1.32 V for a moment and the pull-down's
+drain junction conducts. The lv devices of the level shifters see at most 0.98 V at
 vddio of 3.6 V (Crossing corners, section Range switch and level shifter).
 
 Recommended operating conditions
@@ -219,7 +225,7 @@ transfer       ``make transfer`` on 2026-12-25
      - 20 max (3)
      - extracted core
      - sign-off
-   * - Settling to 2 % after the threshold crossing
+   * - Settling to 2 % after the threshold crossing, 1 mA pulse
      - 2.10
      - 2.56
      - 3.54
@@ -227,7 +233,7 @@ transfer       ``make transfer`` on 2026-12-25
      - 5 max
      - extracted core
      - sign-off
-   * - Wake-up, en to settled output
+   * - Wake-up, en to output within 4 mV of its dark level
      - 79.55
      - 79.57
      - 79.61
@@ -538,8 +544,8 @@ and a charging leg on while ``pre`` is high, brings its sink within 1 % of its f
 39 to 48 ns after ``en`` rises over the corners (bias bench, ``make bias``). The inverter is then diode-connected at its own operating point. The sequencer releases the
 precharge late in a gap, on the falling edge after a window-closing edge, so that a pulse in
 flight does not disturb the stored bias. ``rdy`` rises on the second rising edge after that.
-The output settles within 79.6 ns of the rise of ``en`` at every corner, against
-the 100 ns of the specification. With the earliest release that the sequencer allows, the
+The output is within 4 mV of its dark level 79.6 ns after the rise of ``en`` at every
+corner, against the 100 ns of the specification. With the earliest release that the sequencer allows, the
 core wakes within 46.1 ns at every corner (wake bench, sign-off run).
 
 In every frame ``rfs`` closes a small switch and a 2.7 kohm rppd from the PMOS gate to its

@@ -357,3 +357,9 @@ Faults of the signed-off IP met in use, each with its fix and what covers it (U1
      - low
      - The trim scale is a continuous assignment.
      - static_trim bench, model_static_trim row.
+   * - U2
+     - The datasheet and README left out the settle row's 1 mA pulse and the wake row's 4 mV
+       band, and held vtia_bias's lv devices within 1.32 V.
+     - low
+     - Conditions and exception stated.
+     - settle and wake rows; no device-voltage bench.

@@ -5,9 +5,10 @@ optical-pulse receiver of a low-power microcontroller. A push-pull inverter with
 feedback converts the photodiode current at 60 dBOhm. When a large pulse pulls the output
 down to a threshold, a continuous-time comparator sets a range latch, and the latch closes a
 second rsil network through an sg13_hv switch driven to the 3.3 V rail, which drops the gain to
-50 dBOhm within 5 ns. The range returns to high only at a window boundary. A wake-up block
-precharges the input and output to the inverter's trip point, and a SystemVerilog sequencer
-releases the precharge, re-arms the latch in every frame and reports the range of each window.
+50 dBOhm within 5 ns for a 1 mA pulse. The range returns to high only at a window boundary.
+A wake-up block precharges the input and output to the inverter's trip point, and a
+SystemVerilog sequencer releases the precharge, re-arms the latch in every frame and reports
+the range of each window.
 The core runs from 1.08 to 1.32 V, the switch drivers from 3.0 to 3.6 V, over 0 to 85 C.
 
 ```
@@ -55,8 +56,8 @@ below.
 | low-range phase margin, deg (tia, extracted) | at least 45 | 58.1 | 57.8 | 57.4 | 58.9 | met |
 | switch on-resistance over R_L (tia, extracted) | at most 0.1 | 0.038 | 0.049 | 0.039 | 0.033 | met |
 | input noise 1 kHz to 150 MHz, nA rms, from .noise (tia, extracted) | at most 90 | 56.3 | 56.6 | 57.2 | 58.4 | met |
-| settling to 2 % after the threshold crossing, ns (channel, extracted core) | at most 5 | 2.56 | 3.54 | 2.92 | 2.10 | met |
-| wake-up from en to settled output, ns (channel, extracted core) | at most 100 | 79.6 | 79.6 | 79.6 | 79.6 | met |
+| settling to 2 % after the threshold crossing, 1 mA pulse, ns (channel, extracted core) | at most 5 | 2.56 | 3.54 | 2.92 | 2.10 | met |
+| wake-up, en to output within 4 mV of its dark level, ns (channel, extracted core) | at most 100 | 79.6 | 79.6 | 79.6 | 79.6 | met |
 | function, windows of 0 to 1000 uA (channel, extracted core) | 1 | 1 | 1 | 1 | 1 | met |
 | quiescent core current, mA (channel, extracted core) | at most 3 at typ | 2.15 | 1.91 | 2.03 | 2.23 | met at typ |
 | output DC level, V (channel, extracted core) | printed | 0.542 | 0.558 | 0.607 | 0.505 | |

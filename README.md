@@ -30,21 +30,19 @@ The core runs from 1.08 to 1.32 V, the switch drivers from 3.0 to 3.6 V, over 0 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/vtia.toml`, run whole on 2026-12-25 on
-the tree of the commit that put the supply-independent bias reference into the channel, where
-it ends in SIGNOFF PASS; `signoff run signoff/core.toml` passed on the drawn core of the same
-tree. The drawn core (vtia_core: the TIA, both feedback networks, the range switch with its
+Every figure below comes from one `signoff run signoff/vtia.toml`, run whole on 2026-12-25
+by `.ci/run` in a clean clone of the tree with the static-trim row and a 40-minute time-out on
+the wake_train bench, where it ends in SIGNOFF PASS; `signoff run signoff/core.toml` passed on
+the drawn core in the same run. The drawn core (vtia_core: the TIA, both feedback networks, the range switch with its
 level shifter and the comparator) is simulated from its extracted netlist. The wake-up block,
 bias leaf, divider, latch and the static level shifters are simulated from their schematics,
 and the sequencer runs in the transient through d_cosim. The noise figures are estimates from
 `.noise` on the extracted core with rfs low, because ngspice has no periodic noise analysis.
 Limits are the specification's, except the rows marked as the project's own, which cover
 cases of the design reviews and the quieter bias path. The datasheet (vestrange-tia
-datasheet, in doc/) gives the same figures as a reference manual, with its curves, except
-the static-trim row, whose figure is from `signoff sim
-signoff/vtia.toml static_trim --corner typ` on the tree of the commit that made the model's
-trim scale a continuous assignment, where the model bench at typ read the same 0.05 % as
-below.
+datasheet, in doc/) gives the same figures as a reference manual, with its curves; its
+sign-off run, on the tree that put the bias reference into the channel, gave the same figure
+in every row that both runs have.
 
 | Figure (bench, netlist) | Limit | typ | slow | cold | fast | Status |
 |---|---|---|---|---|---|---|
@@ -97,8 +95,8 @@ that the model takes from its block benches. The core configuration carries thre
 slips of its own (below). The stack diode's sink and the comparator's bias come from a
 supply-independent reference on rppd (vtia_bias, the fourth cut; the three before it are
 recorded in Design failures), so the power row is met at every corner; the list in
-signoff/pending says what is open. That run took 44.5 minutes on the 8 cores, beside other
-simulations.
+signoff/pending says what is open. That run took 71.9 minutes on the 8 cores: 51.1 for the
+rows and 21.3 for the planted faults.
 
 ### The model and the logic
 
@@ -188,11 +186,12 @@ From a fresh clone:
     make channel    # the main job: draws the core and runs the channel bench at typ
     make test       # own tests, own rule check, then signoff/core.toml and signoff/vtia.toml, then the open items
 
-`.ci/run` installs what is missing and calls `make test`. On the tree of the commit that put
-the bias reference into the channel it passed in a fresh clone in 40.2 minutes on 8 cores,
-over the 30 minutes that the project aims at: the vtia configuration's rows took 27.3
-minutes and its planted faults 12.1, since the start-up fault runs the long start-up deck
-(Design review, section First review, case 9). `make tia` runs the small-signal
+`.ci/run` installs what is missing and calls `make test`. In the clean-clone run that made
+the figures above, with an empty HOME, it passed in 73.7 minutes on 8 cores, far over the 30
+minutes that the project aims at. The wake_train bench at cold ran for 33 minutes of it,
+against about 14 at the other corners, so its time-out is now 60 minutes, and the planted
+faults took 21.3 minutes, since the start-up fault runs the long start-up deck (Design
+review, section First review, case 9). `make tia` runs the small-signal
 bench at typ. `make layout` draws the core into build/gds, `make wiring` prints the extracted
 wiring capacitance of out and in, and `make rules` measures LU.b and the wide-metal spacing
 rules on the core. `make crossings` runs the tia, threshold and shifter benches at the four

@@ -33,8 +33,8 @@ The core runs from 1.08 to 1.32 V, the switch drivers from 3.0 to 3.6 V, over 0 
 Every figure below comes from one `signoff run signoff/vtia.toml`, run whole on 2026-12-25
 by `.ci/run` in a clean clone of the tree with the static-trim row and a 40-minute time-out on
 the wake_train bench, where it ends in SIGNOFF PASS; `signoff run signoff/core.toml` passed on
-the drawn core in the same run. The drawn core (vtia_core: the TIA, both feedback networks, the range switch with its
-level shifter and the comparator) is simulated from its extracted netlist. The wake-up block,
+the drawn core in the same run. The drawn core (vtia_core: the TIA, both feedback networks,
+the range switch with its level shifter and the comparator) is simulated from its extracted netlist. The wake-up block,
 bias leaf, divider, latch and the static level shifters are simulated from their schematics,
 and the sequencer runs in the transient through d_cosim. The noise figures are estimates from
 `.noise` on the extracted core with rfs low, because ngspice has no periodic noise analysis.
@@ -95,8 +95,7 @@ that the model takes from its block benches. The core configuration carries thre
 slips of its own (below). The stack diode's sink and the comparator's bias come from a
 supply-independent reference on rppd (vtia_bias, the fourth cut; the three before it are
 recorded in Design failures), so the power row is met at every corner; the list in
-signoff/pending says what is open. That run took 71.9 minutes on the 8 cores: 51.1 for the
-rows and 21.3 for the planted faults.
+signoff/pending says what is open.
 
 ### The model and the logic
 
@@ -191,7 +190,8 @@ the figures above, with an empty HOME, it passed in 73.7 minutes on 8 cores, far
 minutes that the project aims at. The wake_train bench at cold ran for 33 minutes of it,
 against about 14 at the other corners, so its time-out is now 60 minutes, and the planted
 faults took 21.3 minutes, since the start-up fault runs the long start-up deck (Design
-review, section First review, case 9). `make tia` runs the small-signal
+review, section First review, case 9). The same tree with the 60-minute time-out passed
+again in a clean clone in 86.8 minutes on a slower day. `make tia` runs the small-signal
 bench at typ. `make layout` draws the core into build/gds, `make wiring` prints the extracted
 wiring capacitance of out and in, and `make rules` measures LU.b and the wide-metal spacing
 rules on the core. `make crossings` runs the tia, threshold and shifter benches at the four
